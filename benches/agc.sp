@@ -1,4 +1,4 @@
-agc: whole channel with the search logic in d_cosim, PD falling at 2 us, 2 MHz tone
+agc: whole channel with the search logic in d_cosim, PD falling at 1 us, 2 MHz tone
 .include $ROOT/spice/gieva_coarse4.spice
 .include $ROOT/spice/gieva_fine.spice
 .include $ROOT/spice/gieva_cmpbank.spice
@@ -8,20 +8,19 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.7
 rref vref_src vref 100
 
-* The 16 MHz clock reaches only the logic, so it is made in the digital domain. Passing it
-* through an analog buffer into the bridge tripled the run time and changed nothing else.
-vclkctl clk_ctl 0 1
-aclk clk_ctl dclk clock16
-.model clock16 d_osc cntl_array=[0 2] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=100p fall_delay=100p
+* 16 MHz ADC clock at the supply's levels, through a kit buffer to the logic. The ADC's
+* bootstrapped gate drive below switches on the same edges, so the two share their timepoints.
+vclk clk_src 0 pulse(0 {vdd} 2n 2n 2n 29.25n 62.5n)
+rclk clk_src clk_in 1k
+xbclk clk clk_in vdd 0 sg13g2_buf_1
 
 * power-down through a standard cell
-vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
+vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 rpd pd_src pd_in 1k
 xbpd pd pd_in vdd 0 sg13g2_buf_1
 
 * search logic
-aindig [cmp5_b cmp4_b cmp3_b cmp2_b cmp1_b pd] [dc5 dc4 dc3 dc2 dc1 dpd] to_digital
+aindig [cmp5_b cmp4_b cmp3_b cmp2_b cmp1_b pd clk] [dc5 dc4 dc3 dc2 dc1 dpd dclk] to_digital
 asearch [dc5 dc4 dc3 dc2 dc1 dpd dclk]
 + [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1] search
 aoutdig [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1]
@@ -73,12 +72,23 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
 * In power-down at ss_cold some nodes sit between devices that are all off, so the operating
 * point has no solution. A 1 Tohm shunt at every node (1 pA) gives it one.
-.option method=gear reltol=1e-3 rshunt=1e12
+* The step is held by the 10 ns maximum (50 points a period of the tone) and the clock's
+* breakpoints, and chgtol = 1 pC keeps the charge test from cutting it further. Against the
+* default tolerances it took 68 s of CPU for a 21 us run in place of 299 s for 23 us (tt,
+* -44.75 dBm), with the same code and out_db 0.012 dB apart.
+.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12
 .control
 save v(outp) v(outn) v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(vdd)
-tran 10n 34u 0 10n
++ v(fast) v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b)
++ v(xcore.pkp) v(xcore.pkn) v(xcore.vm)
+tran 10n 21u 0 10n
 let vout = v(outp) - v(outn)
 wrdata agc_out.txt vout
+
+* the loop, one row a timepoint: code bits, R, lock, fast, pkrst, comparators, holds
+wrdata agc_loop.txt v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(fast)
++ v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b) v(xcore.pkp) v(xcore.pkn)
++ v(xcore.vm)
 let last = length(v(vdd)) - 1
 let high = v(vdd)[last] / 2
 let n_final = (v(s1)[last] gt high) + (v(s2)[last] gt high) + (v(s3)[last] gt high) + (v(s4)[last] gt high)

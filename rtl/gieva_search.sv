@@ -1,8 +1,8 @@
 // Gain search of the gieva AGC. Every 16-clock window resets the peak detector, lets it track
 // and then reads the five comparators, and the level found moves the gain code k = 7n + T and the
-// RF step R toward the hold band at the start of the next window. We start from maximum gain with
-// the coupled nodes held at common mode (fast), repeat that re-zeroing whenever a coarse stage
-// switches, and assert lock after two windows in the hold band.
+// RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast)
+// for long enough that no window reads a settling output, an overload acts as soon as it is
+// seen, and lock is asserted after two windows in the hold band.
 
 `timescale 1ns / 1ps
 
@@ -19,9 +19,10 @@ module gieva_search (
 );
 
   localparam logic [4:0] STARTUP_CLOCKS = 5'd24;
-  localparam logic [4:0] REZERO_CLOCKS  = 5'd4;
+  localparam logic [4:0] REZERO_CLOCKS  = 5'd8;
   localparam logic [4:0] WINDOW_CLOCKS  = 5'd16;
   localparam logic [4:0] PKRST_COUNT    = 5'd14;
+  localparam logic [4:0] EARLY_COUNT    = 5'd9;
   localparam logic [5:0] K_MAX          = 6'd35;
   localparam logic [1:0] R_MAX          = 2'd2;
 
@@ -73,16 +74,20 @@ module gieva_search (
   assign k = {n, 3'b000} - {3'b000, n} + {3'b000, t};
 
   // move for this window
+  logic       fell;
+  logic       retried;
   logic       guard;
   logic [5:0] k_next;
   logic [1:0] r_next;
   logic       one_down;
+  logic       one_up;
   logic       blocked;
 
   always_comb begin
     k_next   = k;
     r_next   = r;
     one_down = 1'b0;
+    one_up   = 1'b0;
     blocked  = 1'b0;
     case (level)
       OVERLOAD:
@@ -101,10 +106,15 @@ module gieva_search (
         if (k == K_MAX) begin
           if (r < R_MAX) r_next = r + 2'd1;
         end else if (level == LOW) begin
-          // A rise of one code straight after a fall of one is refused and counts as a hold,
-          // so the search cannot dither across the band.
-          if (guard) blocked = 1'b1;
-          else       k_next  = k + 6'd1;
+          // A rise of one code that undoes a fall of one is taken once, to read that code again.
+          // If it reads high a second time the band falls between two codes, and the lower one
+          // is then held, so the search cannot dither across the gap.
+          if (fell && guard) begin
+            blocked = 1'b1;
+          end else begin
+            k_next = k + 6'd1;
+            one_up = fell;
+          end
         end else if (level == LOWER) begin
           k_next = (k > K_MAX - 6'd3) ? K_MAX : k + 6'd3;
         end else begin
@@ -131,15 +141,20 @@ module gieva_search (
   // window decision
   logic quiet;
   logic change;
+  logic rezero;
+  logic decide;
   logic held_once;
   logic pending;
+  logic [4:0] count;
 
   assign quiet  = (level == HOLD) || blocked;
   assign change = (k_next != k) || (r_next != r);
+  assign rezero = (s_next != s) || (r_next != r);
+
+  // An overload is acted on once the synchroniser holds a reading taken after the reset.
+  assign decide = (count == 5'd0) || (count <= EARLY_COUNT && level == OVERLOAD);
 
   // Sequencing: fast counts down its own clocks, a window counts 15 down to 0 and decides at 0.
-  logic [4:0] count;
-
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       s         <= 4'b1111;
@@ -149,6 +164,8 @@ module gieva_search (
       pkrst     <= 1'b0;
       lock      <= 1'b0;
       count     <= STARTUP_CLOCKS - 5'd1;
+      fell      <= 1'b0;
+      retried   <= 1'b0;
       guard     <= 1'b0;
       held_once <= 1'b0;
       pending   <= 1'b0;
@@ -161,7 +178,7 @@ module gieva_search (
         end else begin
           count <= count - 5'd1;
         end
-      end else if (count != 5'd0) begin
+      end else if (!decide) begin
         count <= count - 5'd1;
         pkrst <= count == PKRST_COUNT;
       end else begin
@@ -179,10 +196,13 @@ module gieva_search (
             s     <= s_next;
             t     <= t_next;
             r     <= r_next;
-            lock  <= 1'b0;
-            guard <= one_down;
-            // A coarse step moves the stage offsets, so the coupled nodes are re-zeroed first.
-            if (s_next != s) begin
+            lock    <= 1'b0;
+            fell    <= one_down;
+            retried <= one_up;
+            guard   <= one_down && retried;
+            // A coarse step moves the stage offsets and an RF step can leave the stages out of
+            // compression, so the coupled nodes are re-zeroed before the next window.
+            if (rezero) begin
               fast  <= 1'b1;
               count <= REZERO_CLOCKS - 5'd1;
             end

@@ -77,11 +77,12 @@ module search_reset_tb;
     check(s == 4'b1111 && t == 3'd7 && r == 2'd2, "code held");
     check(pulses == 2, "one pkrst pulse a window");
 
-    // overload at maximum gain takes one coarse step through T
+    // overload at maximum gain takes one coarse step through T, without waiting for the
+    // window's end
     cmp = 5'b11111;
-    repeat (16) @(posedge clk);
+    repeat (12) @(posedge clk);
     #1;
-    check(s == 4'b1111 && t == 3'd0 && r == 2'd2 && !lock, "overload move");
+    check(s == 4'b1111 && t == 3'd0 && r == 2'd2 && !lock, "early overload move");
 
     // comparators change at random times; outputs must stay known and legal
     repeat (3000) begin
