@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test sweep clean
 all: netlists cosim
 
 include mk/cosim.mk
@@ -23,6 +23,18 @@ build/netlist/%.spice: xschem/%.sch
 # measurement scripts and logic tests
 test:
 	tclsh tests/all.tcl
+
+# agc at tt and ss_cold over levels off the function rows' grid, table in doc/sweep.rst
+JOBS ?= 6
+SWEEP_LEVELS := -97.7,-94.6,-91.5,-88.4,-85.3,-82.2,-79.1,-76.0,-72.9,-69.8,-66.7,-63.6,-60.5,\
+-57.4,-54.3,-51.2,-48.1,-45.0,-41.9,-38.8,-35.7,-32.6,-29.5,-26.4,-23.3,-20.2,-17.1,-14.0,-10.9,\
+-7.8,-4.7,-2.3
+# signoff sim exits non-zero when a level misses a row. The table still lists every level and
+# its misses, and fails on a run that left no figures.
+sweep: all
+	-signoff sim signoff/gieva.toml agc --corner tt,ss_cold --samples 0 -j $(JOBS) \
+	  --at pin_dbm=$(subst $(eval) ,,$(SWEEP_LEVELS)) --out build/sweep
+	tclsh scripts/sweep_table.tcl build/sweep doc/sweep.rst
 
 clean:
 	rm -rf build

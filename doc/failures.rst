@@ -93,6 +93,22 @@ agc ran 7.5 minutes at tt
    logic clock is made in the digital domain (it reaches only the logic), the ADC clock has 2 ns
    edges, and the transient runs at reltol 1e-3 with a 10 ns step limit.
 
+Locked 1.7 to 3.7 dB low after a coarse step (agc, ss_cold and ff_hot, -44.75 dBm)
+   Reading each window's code, comparator word and holds showed the cause. While FAST holds the
+   coupled gates at VCM, the input side of every 10 pF coupling cap still follows the tone through
+   the previous stage's RL (220 ns). At release each cap keeps about a third of the tone's
+   instantaneous value as a differential offset, which then decays with Rp·C (1.6 us) through the
+   next window. The detector's mean of the two holds cancels a constant offset, not a decaying one,
+   so the window read HIGH, the search stepped down, and the reversal rule held the lower code. A
+   transmission gate (gieva_mute) now shorts the channel input while FAST is high, so every coupled
+   node settles to its DC level. The first window at ss_cold then reads the settled code and the
+   offset falls from -10 mV to 0.1 mV (agc, ss_cold, -44.75 dBm).
+
+agc took 4 to 5 CPU-minutes a run
+   Two thirds of its 37,500 timepoints were cut by the charge test after each clock edge. With
+   trtol 20 and chgtol 1 pC the step is held by the 10 ns limit and the breakpoints, 9,100
+   timepoints and 68 s at tt, -44.75 dBm, with the same code and out_db 0.012 dB apart.
+
 Logic
 -----
 
