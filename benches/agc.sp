@@ -10,6 +10,9 @@ rref vref_src vref 100
 
 * 16 MHz ADC clock at the supply's levels, through a kit buffer to the logic. The ADC's
 * bootstrapped gate drive below switches on the same edges, so the two share their timepoints.
+* The pulse's corners are breakpoints, so ngspice lands on every clock edge and the logic never
+* runs ahead of the analog time ('XSPICE time is behind vtime' came 41 times a run with a d_osc
+* clock, and in none of 88 runs at four corners since).
 vclk clk_src 0 pulse(0 {vdd} 2n 2n 2n 29.25n 62.5n)
 rclk clk_src clk_in 1k
 xbclk clk clk_in vdd 0 sg13g2_buf_1
