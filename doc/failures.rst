@@ -20,6 +20,19 @@ FAST snap too slow at ss_cold
    The PMOS switches were 12.5 kohm on at ss_cold (125 ns with 10 pF). They were widened to 24 um,
    2.4 kohm at the VCM of that corner (switch_ron).
 
+Coarse gain 13.0 dB at ss_hot, open (coarse_ac at four corners)
+   The stage gives 13.96, 14.03, 13.00 and 13.54 dB with S high at tt, ss_cold, ss_hot and ff_hot.
+   The pair's gm times Rf stays between 0.88 and 0.96 at every corner, so the constant-gm bias does
+   its job. The spread comes from the pair's low intrinsic gain (gm/gds of 16 at ss_hot against 25
+   at ss_cold) and the PMOS loads' gds, which load RL by an amount that no resistor ratio sets.
+   Three changes were simulated. A pair of 80/1 um with 16 fingers and PMOS loads at L = 1 um gave
+   14.51, 14.47, 13.48 and 14.21 dB and halved the bandwidth to 18 to 23 MHz. An NMOS cascode on
+   the pair, biased 0.25 V above VCM, gave 15.64, 15.71, 15.15 and 15.79 dB (0.64 dB of spread) but
+   left no headroom at ss_hot at 0 dB, where the source node sits at 0.27 V and swings 90 mV while
+   the output trough reaches 0.53 V. PMOS loads of 128/1 um gave 13.93, 14.27, 13.18 and 14.03 dB.
+   The stage stays as drawn. The range is 66.49 dB at ss_hot, which meets the 66 dB row, and the
+   70 dB stretch row is not met at ss_hot or ff_hot.
+
 Fine stage
 ----------
 
