@@ -31,7 +31,7 @@ Coarse gain 13.0 dB at ss_hot, open (coarse_ac at four corners)
    left no headroom at ss_hot at 0 dB, where the source node sits at 0.27 V and swings 90 mV while
    the output trough reaches 0.53 V. PMOS loads of 128/1 um gave 13.93, 14.27, 13.18 and 14.03 dB.
    The stage stays as drawn. The range is 66.49 dB at ss_hot, which meets the 66 dB row, and the
-   70 dB stretch row is not met at ss_hot or ff_hot.
+   70 dB stretch row is met at no corner (69.82 dB at tt in the last CI run).
 
 Fine stage
 ----------
