@@ -227,3 +227,14 @@ C {sg13g2_pr/cap_cpara.sym} 1820 1200 0 0 {name=C12 model=cparasitic C=10f spice
 C {lab_pin.sym} 1820 1170 0 0 {name=l139 lab=IB}
 C {lab_pin.sym} 1820 1230 0 0 {name=l140 lab=VSS}
 T {wire load} 1760 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M28 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l141 lab=X1P}
+C {lab_pin.sym} 20 1430 0 0 {name=l142 lab=TF}
+C {lab_pin.sym} -20 1400 0 0 {name=l143 lab=IB}
+C {lab_pin.sym} 20 1400 0 0 {name=l144 lab=VSS}
+T {start-up bleed, 0.6 uA: pulls X1 down when a low input CM starves the tail} -60 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=M29 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1370 0 0 {name=l145 lab=X1N}
+C {lab_pin.sym} 280 1430 0 0 {name=l146 lab=TF}
+C {lab_pin.sym} 240 1400 0 0 {name=l147 lab=IB}
+C {lab_pin.sym} 280 1400 0 0 {name=l148 lab=VSS}
