@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists test clean
+.PHONY: all netlists nodeset test clean
 all: netlists cosim
 
 include mk/cosim.mk
@@ -19,6 +19,11 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -n -s -q -x -o build/netlist -N $*.spice $<
 	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
+
+# node hints of the static benches, from the channel's operating point at ss_cold
+nodeset: netlists
+	signoff sim benches/blocks/blocks.toml channel_op --corner ss_cold --samples 0 -j1 --out build/nodeset
+	tclsh scripts/nodeset.tcl build/nodeset/spec/channel_op/ss_cold/channel_op.txt > benches/include/channel_nodeset.inc
 
 # measurement scripts and logic tests
 test:

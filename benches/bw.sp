@@ -3,7 +3,7 @@ bw: channel -3 dB bandwidth at maximum gain
 .include $ROOT/spice/gieva_fine.spice
 .include $ROOT/spice/gieva_cmpbank.spice
 .include $ROOT/spice/gieva_core.spice
-.param pd_level=0 fast_level=0 fast_until=1u
+.param pd_level=0 fast_level=0 fast_until=1u rst_level={vdd}
 .include $ROOT/benches/include/channel.inc
 
 vinp inp_src 0 dc 0.6 ac 0.5
@@ -12,13 +12,11 @@ rinp inp_src inp 500
 rinn inn_src inn 500
 vadc adcg 0 1.9
 
-* A 1 Tohm shunt at every node (1 pA) keeps the nodes between off devices from floating.
-.option method=gear reltol=1e-4 rshunt=1e12
+* The hold capacitors of the detector have no DC path but the reset switch, so PKRST is
+* high for the operating point. Newton needs the hints to find the point from zero.
+.include $ROOT/benches/include/channel_nodeset.inc
+.option method=gear reltol=1e-4
 .control
-* Every DC method fails on this channel at ss_cold, and the transient operating point from a
-* sudden supply sometimes does too. The operating point is taken from a 1 us supply ramp
-* and 8 us of settling, four times the slowest coupling constant.
-optran 0 0 0 20n 8u 1u
 ac dec 40 1e4 1e8
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=2e6

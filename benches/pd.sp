@@ -3,7 +3,7 @@ pd: power-down current of supply and reference, and each block's share
 .include $ROOT/spice/gieva_fine.spice
 .include $ROOT/spice/gieva_cmpbank.spice
 .include $ROOT/spice/gieva_core.spice
-.param pd_level={vdd} fast_level=0 fast_until=1u
+.param pd_level={vdd} fast_level=0 fast_until=1u rst_level=0
 .include $ROOT/benches/include/channel.inc
 
 vinp inp_src 0 dc 0.6

@@ -1,5 +1,6 @@
 * gieva_core with its supplies, control levels and ADC load, for decks that hold a code
-* The deck sets pd_level, and fast_level and fast_until (FAST from time 0 and its end).
+* The deck sets pd_level, fast_level and fast_until (FAST from time 0 and its end), and
+* rst_level, the PKRST level at time 0, which is released 1 ns in.
 * The code reaches the core through sg13g2_buf_1 cells whose input levels the deck
 * sets with alter, so one run can step through every code.
 
@@ -10,7 +11,7 @@ rref vref_src vref 100
 * control levels
 vpd pd_lvl 0 {pd_level}
 vfast fast_lvl 0 pwl(0 {fast_level} {fast_until} {fast_level} {fast_until + 1n} 0)
-vrst rst_lvl 0 0
+vrst rst_lvl 0 pwl(0 {rst_level} 1n {rst_level} 2n 0)
 vs1 s1_lvl 0 {vdd}
 vs2 s2_lvl 0 {vdd}
 vs3 s3_lvl 0 {vdd}
