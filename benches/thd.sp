@@ -55,7 +55,9 @@ foreach n 0 1 2 3 4
     * coupling cap starts at the tone's mean and no slow transient reaches the window.
     * It rises only after time 0, so the operating point is found with FAST low, as for the ac.
     alter @vfast[pwl] = [ 0 0 2n 0 3n $high 0.25u $high 0.251u 0 ]
-    tran 4n 3.5u 1.4u 8n
+    * One period from 1.5 us reads the worst code within 0.05 dB of two periods with 8 ns
+    * steps at ss_cold. The 16 ns limit moves codes 12 dB below the worst by up to 2 dB.
+    tran 4n 2.5u 1.4u 16n
     let vout = v(outp) - v(outn)
     wrdata thd_{$n}_{$t}.txt vout
     destroy

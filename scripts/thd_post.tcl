@@ -11,11 +11,11 @@ if {[llength $files] != 40} {
     exit 1
 }
 
-# tone 1 MHz; the deck writes the two measured periods from 1.5 us on
+# tone 1 MHz; the deck writes the measured period from 1.5 us on
 set worst -1e9
 foreach path $files {
     set samples [measure::read_table $path 2]
-    set value [measure::thd $samples 1e6 1.5e-6 2]
+    set value [measure::thd $samples 1e6 1.5e-6 1]
     if {$value > $worst} {
         set worst $value
         set worst_code [string map {thd_ "" .txt ""} [file tail $path]]
