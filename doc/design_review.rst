@@ -175,3 +175,59 @@ already contradicts a hand figure the row says so.
      - minor
      - Wrong for the built logic: such a move goes to k = 35, and an up move at k = 35 raises R.
      - ``tests/logic/search_sweep_tb.sv``
+
+Findings on the corners
+-----------------------
+
+The first landing's clean-clone CI run and agc runs that saved the loop's state every timepoint
+(code, R, LOCK, FAST, PKRST, the comparator word and both holds) gave these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - At ss_cold and -44.75 dBm the window after a coarse step read a decaying offset as
+       amplitude (HIGH), the search stepped back, and the reversal rule held a code that every
+       later window read LOW. The loop locked 3.67 dB low at ss_cold and 2.62 dB low at ff_hot.
+     - serious
+     - The cause was the re-zero itself. While FAST holds the coupled gates, each coupling cap's
+       input side follows the tone, so at release it keeps about a third of the tone's value as
+       an offset that decays with Rp·C (1.6 us). The input mute (gieva_mute) now shorts INP to INN
+       while FAST is high, every change of S or R re-zeroes for 8 clocks, an overload acts as soon
+       as it is read, and a rise that undoes a fall is taken once before the lower code is held.
+       The 24 runs of the six levels at four corners lock within -1.73 to +0.94 dB in at most
+       14.5 us (schematic, agc_all run of commit 01a1ced).
+     - ``function`` and ``settle`` at every corner; ``make sweep`` (``doc/sweep.rst``);
+       ``tests/logic``
+   * - G2
+     - The coarse stage gives 13.0 dB at ss_hot against 14.0 dB at tt, so the range is 66.49 dB
+       at ss_hot and the 70 dB stretch row is missed.
+     - serious
+     - No fix in this landing. Three changes were simulated and none holds ±0.25 dB with the
+       headroom at ss_hot (``doc/failures.rst``). The 66 dB row is met at every corner.
+     - ``gain.range_db`` at every corner; ``coarse_ac`` in ``doc/crossings.rst``
+   * - G5
+     - The agc bench's logic clock came from d_osc, and the co-simulation ran ahead of the
+       analog time 41 times a run.
+     - moderate
+     - The 16 MHz ADC clock's pulse drives the logic through sg13g2_buf_1 with aligned edges. No
+       'XSPICE time is behind vtime' line was printed in 88 agc runs at four corners.
+     - ``agc`` at every corner
+   * - G6
+     - The leaf schematics were grids of devices with a label on every pin.
+     - moderate
+     - gieva_coarse, gieva_cmbuf and gieva_mute are drawn as circuits. The other leaves were not
+       changed and stay as they are.
+     - LVS of gieva_coarse against its schematic
+   * - G7
+     - The mismatch rows run at tt only, while the coupling residue grows at the slow corners.
+     - moderate
+     - None needed. Six samples at ss_cold and -97 dBm lock within -0.94 to +0.44 dB in 3 to 5 us
+       (``doc/agc_corners.rst``).
+     - the ss_cold mismatch run, outside CI
