@@ -86,8 +86,33 @@ Benches
 
 Every code change took 5 s of operating point (gain)
    Dynamic and true gmin stepping always fail on this circuit before source stepping converges.
-   The static benches skip gmin stepping, and a 1 Tohm shunt at every node keeps the nodes between
-   devices that are all off from floating at ss_cold.
+   The static benches first skipped gmin stepping and put a 1 Tohm shunt at every node, and later
+   took a transient operating point after a supply ramp. Both are gone (next three entries).
+
+Outputs latched near VSS at ss_cold (channel operating point)
+   Stepping rshunt from 1e8 to 3e9 showed a second DC state with OUTP and OUTN at 0.02 to 0.04 V.
+   The fine stage's input common mode follows its output common mode through the followers and
+   taps, so with the outputs low the OTA's tail starved and the common-mode feedback could only
+   switch the loads off. Two 0.6 uA sinks from the first-stage drains, gated by the bias, remove
+   that state.
+
+No DC operating point for the detector (channel operating point)
+   PKP and PKN are charged only by their followers, and the reset switch is off, so the hold
+   nodes have no DC solution. The static benches hold PKRST high at time 0 and release it 1 ns
+   later, so .op, .ac and .noise see the holds at VM as at the start of a window.
+
+Newton did not start from zero (channel operating point, fine_op)
+   gmin stepping folds where its shunts pull the PMOS tap tree below its switches' threshold,
+   and started from the transient solution plain Newton converges at once. The static benches
+   carry node hints from the ss_cold point (``benches/include/channel_nodeset.inc``, written by
+   ``make nodeset``), which give a plain op at all four corners and all 40 codes. The hints must
+   be written again after a schematic change, because ngspice only warns about a hint on a node
+   that is gone.
+
+THD runs took 5.5 CPU-minutes at ss_cold
+   The transient operating point and a two-period window were the cost. A true operating point,
+   one period from 1.5 us and a 16 ns step limit brought it to 79 to 89 s, and the worst code moved
+   by 0.05 dB. Codes 12 dB or more below the worst move by up to 2 dB with the longer step.
 
 Operating point of the agc bench failed at ss_cold
    In power-down at -40 C nodes between off devices have no DC path. The 1 Tohm shunt (1 pA a node)
