@@ -116,9 +116,6 @@ C {lab_pin.sym} 380 400 0 0 {name=l72 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 420 430 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {diode node to VSS in PD} 430 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l75 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 600 430 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R6 w=1e-6 l=71.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l77 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 800 430 0 0 {name=l78 sig_type=std_logic lab=CM}
@@ -151,30 +148,3 @@ C {lab_pin.sym} 180 600 0 0 {name=l94 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 220 630 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {drains to VSS in PD so the next coupling caps start empty} 230 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l97 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 400 630 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l99 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 600 630 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l101 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 800 630 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l103 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1000 630 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l105 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1200 630 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l107 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1400 630 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l109 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 0 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l111 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 200 830 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l113 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 400 830 0 0 {name=l114 sig_type=std_logic lab=VSS}

@@ -1,0 +1,40 @@
+# Finishes Magic's GDS for gieva_coarse and draws doc/gieva_coarse_layout.png from it (KLayout).
+# Usage: $PYTHON_EXE layout/gieva_coarse_gds.py build/layout/gieva_coarse.gds doc/gieva_coarse_layout.png
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layout = db.Layout()
+layout.read(gds)
+
+# Magic leaves EXTBlock off rppd and rhigh, and nSD off rhigh. The kit's PCells draw both
+# 0.18 um around the resistor's poly, heads included.
+poly = layout.layer(5, 0)
+polyres = layout.layer(128, 0)
+salblock = layout.layer(28, 0)
+nsd = layout.layer(7, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    name = cell.name
+    if not (name.startswith("rppd") or name.startswith("rhigh")):
+        continue
+    body = db.Region(cell.begin_shapes_rec(poly)) + db.Region(cell.begin_shapes_rec(polyres))
+    body = body.merged().interacting(db.Region(cell.begin_shapes_rec(salblock)))
+    body = body.sized(int(round(0.18 / layout.dbu)))
+    cell.shapes(extblock).insert(body)
+    if name.startswith("rhigh"):
+        cell.shapes(nsd).insert(body)
+layout.write(gds)
+
+# picture
+view = lay.LayoutView()
+view.load_layout(gds, True)
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options(png, 1200, 700, 0, 0, 0, db.DBox(), True)
