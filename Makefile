@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 .PHONY: all netlists layout test clean
-all: netlists cosim
+all: netlists cosim layout
 
 include mk/cosim.mk
 

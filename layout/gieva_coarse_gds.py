@@ -30,11 +30,20 @@ for cell in layout.each_cell():
         cell.shapes(nsd).insert(body)
 layout.write(gds)
 
-# picture
+# picture: devices and wiring only, with implants, markers and cuts hidden
 view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1200, 700, 0, 0, 0, db.DBox(), True)
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0), (128, 0)}
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current()
+    props.visible = (props.source_layer, props.source_datatype) in shown
+    view.set_layer_properties(layer, props)
+    layer.next()
+view.save_image_with_options(png, 1400, 800, 0, 0, 0, db.DBox(), False)
