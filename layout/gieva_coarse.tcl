@@ -29,7 +29,6 @@ array set mos {
 set gap 1.2
 set pitch 0.8
 set track_w 0.3
-set stub_w 0.2
 
 # Upper tracks take the top row's pins and lower tracks the bottom row's, so no stub of one row
 # can cross a stub of the other. Nets on both rows have a track in each zone, joined in Metal4.
@@ -257,23 +256,8 @@ proc res_draw {inst device w l row x near far} {
     pin [zone_track $far $row] $xs $tip 0.3
 
     bulk_pin $geo $row VSS
-    global resistors
-    lappend resistors [list [dict get $geo cell] $device]
     return $geo
 }
-
-# A row of segments in common centroid (A B B A) between two dummies. Each entry of segs is
-# {near far}; the dummies have both ends on VSS.
-proc res_row {name device w l row x segs} {
-    set i 0
-    foreach s [concat {{VSS VSS}} $segs {{VSS VSS}}] {
-        set geo [res_draw ${name}_$i $device $w $l $row $x {*}$s]
-        set x [expr {$x + [width $geo] + $::gap}]
-        incr i
-    }
-    return $x
-}
-
 
 # A row of MOS units in a pattern such as {D A B B A D}: each letter's units share its size,
 # and a dummy unit has every terminal on the bulk.
@@ -347,7 +331,6 @@ incr k
 foreach t $upper {dict set track_y $t [expr {0.5 + $k * $pitch}]; incr k}
 set top [expr {0.5 + $k * $pitch + 1.0}]
 set cap_lift 4.0
-set resistors {}
 
 # top row: coupling network and FAST switches
 set x 0
@@ -437,7 +420,4 @@ select top cell
 save gieva_coarse
 gds write gieva_coarse.gds
 
-set f [open resistors.txt w]
-foreach r $resistors {puts $f $r}
-close $f
 quit -noprompt
