@@ -6,8 +6,8 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists nodeset test sweep clean
-all: netlists cosim
+.PHONY: all netlists nodeset layout test sweep clean
+all: netlists cosim layout
 
 include mk/cosim.mk
 
@@ -24,6 +24,18 @@ build/netlist/%.spice: xschem/%.sch
 nodeset: netlists
 	signoff sim benches/blocks/blocks.toml channel_op --corner ss_cold --samples 0 -j1 --out build/nodeset
 	tclsh scripts/nodeset.tcl build/nodeset/spec/channel_op/ss_cold/channel_op.txt > benches/include/channel_nodeset.inc
+
+# gieva_coarse drawn with the kit's Magic generators, finished and pictured in KLayout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/gieva_coarse.gds
+
+build/layout/gieva_coarse.gds: layout/gieva_coarse.tcl layout/gieva_coarse_gds.py
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gieva_coarse.tcl > build/layout.log 2>&1 \
+	  || { tail -n 20 build/layout.log; exit 1; }
+	$(PYTHON_EXE) layout/gieva_coarse_gds.py $@ doc/gieva_coarse_layout.png
 
 # measurement scripts and logic tests
 test:
