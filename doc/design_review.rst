@@ -231,3 +231,84 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
      - None needed. Six samples at ss_cold and -97 dBm lock within -0.94 to +0.44 dB in 3 to 5 us
        (``doc/agc_corners.rst``).
      - the ss_cold mismatch run, outside CI
+
+Review of the corner fixes
+--------------------------
+
+The fixes for G1 and G5 changed the plan: the input mute, a re-zero of 8 clocks after every change
+of S or R, an early overload and the new reversal rule. A reviewer given only the specification,
+the plan and a description of the change worked cases through it by hand and with small decks of
+its own, and reported these faults. Where an agc run already answers a hand figure the row says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The mute is DC-coupled ahead of AC-coupled stages. A mixer offset Vos falls to 0.14 Vos
+       while the mute is on (ss_cold), so at release a step of 0.86 Vos lands on the first
+       stage's gates and decays with Rp·C. Worked by hand, 1 mV at k = 28 gives 0.54 V at the
+       output, enough to read as overload.
+     - serious (as worked)
+     - Open. Two agc runs with 1 mV of source offset lock within ±0.5 dB (ss_cold at -62.25 dBm,
+       code 15, +0.47 dB; tt at -79.5 dBm, code 23, -0.49 dB), and the second takes one more
+       window than without the offset. Larger offsets and the sweep with an offset are not run.
+       Blanking the reading after a move instead of re-zeroing is the fix to weigh, against the
+       mismatch step that C1 answers.
+     - ``mixer_offset`` in ``signoff/pending``
+   * - M2
+     - At ss_cold the mute is 161 ohm, 17 dB of muting against the 1 kohm source, so the first
+       stage still keeps up to 14% of the tone at release. Worked over a detector model this is
+       0.2 to 0.5 dB of reading error in the first window after a move.
+     - moderate (as worked)
+     - None needed so far. The windows of the ss_cold run at -44.75 dBm after each move read
+       within 0.1 dB of the settled reading, and 31 levels of the sweep at ss_cold lock within
+       ±2 dB.
+     - ``make sweep`` at ss_cold (``doc/sweep.rst``)
+   * - M3
+     - Eight clocks are 2.27 time constants of RL·C, and four coupled nodes in a chain settle
+       more slowly than one.
+     - moderate (as worked)
+     - None needed so far, for the same runs as M2. The length of the re-zero comes from the
+       agc runs, not from one time constant.
+     - ``settle`` and ``function`` at every corner
+   * - M4
+     - With a coarse boundary step of 2.85 dB the band can fall between two codes. After the
+       second high reading the lower code is held, and if the level later rises by 1 dB the
+       guard still refuses the rise and the output sits at -2.4 dB.
+     - moderate
+     - Open. The guard counts as a hold and LOCK rises, so the loop does not dither, but a
+       held guard is cleared only by a move. The case needs the logic bench around the model.
+     - ``logic`` (pending)
+   * - M5
+     - From -3 dBm with every window a full one, LOCK comes at 14.6 us, and a level that needs
+       the guard reaches 13.8 to 17.1 us by hand.
+     - moderate (as worked)
+     - None needed so far. The longest settle is 14.5 us over the 24 runs at four corners
+       (ss_cold, -44.75 dBm) and 10.5 us over the sweep.
+     - ``settle`` at every corner; ``make sweep``
+   * - M6
+     - A clipped output at ss_cold might not reach the +6 dB tap, and HIGH at k = 0 would have
+       no move.
+     - moderate (as worked)
+     - Wrong for the built circuit and logic. At ss_cold and -3 dBm the first window at k = 35
+       reads overload with 484 mV of hold, and HIGH at k = 0 steps R down while R is above 0.
+     - ``agc`` at -3 dBm, every corner; ``tests/logic``
+   * - M7
+     - An early overload reading sees only part of a period, so it misses a hard-clipped output
+       in about a quarter of the phases.
+     - minor
+     - None. The early path can never act wrongly, and lock time is budgeted with full windows.
+     - ``settle`` at -3 dBm
+   * - M8
+     - If the ADC's 1.9 V gate pulse drove the logic's buffer, its thin-oxide gates would see
+       1.9 V.
+     - minor
+     - Wrong for the bench. The buffer is fed by its own pulse at VDD with the ADC clock's edges.
+     - ``benches/agc.sp``
