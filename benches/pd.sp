@@ -24,7 +24,7 @@ vr2 vref2 0 0.7
 vl vref2 vref_ladder 0
 vo vref2 vref_fine 0
 xb2 pd2 0 pdb2 fastb2 vrepl2 i1 i2 i3 i4 icm iota ifb ipk ic1 ic2 ic3 ic4 ic5 vdd_bias 0 gieva_bias
-xm2 vrepl2 vcm2 icm pd2 pdb2 vdd_cmbuf 0 gieva_cmbuf
+xm2 vrepl2 vcm2 vcm2 icm pd2 pdb2 vdd_cmbuf 0 gieva_cmbuf
 xc2 inp2 inn2 c4p2 c4n2 vcm2 s1 s2 s3 s4 fastb2 i1 i2 i3 i4 pd2 pdb2 vdd_coarse 0 gieva_coarse4
 xf2 c4p2 c4n2 outp2 outn2 vref_fine t0 t1 t2 fastb2 iota ifb pd2 pdb2 vdd_fine 0 gieva_fine
 xl2 vref_ladder vm2 th1 th2 th3 th4 th5 pdb2 0 gieva_ladder

@@ -5,7 +5,7 @@
 * bias, replica level and common mode
 xbias PD FAST PDB FASTB VREPL IBC1 IBC2 IBC3 IBC4 IBCM IBOTA IBFB IBPK
 + IBCMP1 IBCMP2 IBCMP3 IBCMP4 IBCMP5 VDD VSS gieva_bias
-xcmbuf VREPL VCM IBCM PD PDB VDD VSS gieva_cmbuf
+xcmbuf VREPL VCM VCM IBCM PD PDB VDD VSS gieva_cmbuf
 
 * signal path
 xcoarse INP INN C4P C4N VCM S1 S2 S3 S4 FASTB IBC1 IBC2 IBC3 IBC4 PD PDB VDD VSS gieva_coarse4

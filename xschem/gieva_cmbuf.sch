@@ -4,89 +4,115 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=VIN}
-C {opin.sym} -400 -580 0 0 {name=p2 lab=VOUT}
-C {iopin.sym} -400 -560 0 0 {name=p3 lab=IB}
-C {ipin.sym} -400 -540 0 0 {name=p4 lab=PD}
-C {ipin.sym} -400 -520 0 0 {name=p5 lab=PDB}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {IB diode, 5 uA} 30 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l12 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 180 0 0 0 {name=l13 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 220 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {footer} 230 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l16 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 380 0 0 0 {name=l17 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 420 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {diode node to VSS in PD} 430 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l20 sig_type=std_logic lab=T}
-C {lab_pin.sym} 580 0 0 0 {name=l21 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 620 30 0 0 {name=l22 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 620 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {tail, 30 uA} 630 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l24 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 780 0 0 0 {name=l25 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 820 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {footer} 830 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l28 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 980 0 0 0 {name=l29 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1020 30 0 0 {name=l30 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1020 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {input, density of the replica so the tail keeps its Vds} 1030 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l32 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1180 0 0 0 {name=l33 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1220 30 0 0 {name=l34 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1220 0 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {input, unity feedback} 1230 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M8 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l36 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 1380 0 0 0 {name=l37 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1420 30 0 0 {name=l38 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1420 0 0 0 {name=l39 sig_type=std_logic lab=VDD}
-T {mirror} 1430 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l40 sig_type=std_logic lab=VH}
-C {lab_pin.sym} -20 200 0 0 {name=l41 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 20 230 0 0 {name=l42 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 20 200 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {mirror} 30 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 200 0 0 {name=l45 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 220 230 0 0 {name=l46 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 220 200 0 0 {name=l47 sig_type=std_logic lab=VDD}
-T {header} 230 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l48 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 380 200 0 0 {name=l49 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 420 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 200 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {VOUT to VSS in PD} 430 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l52 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 600 230 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {decoupling and dominant pole, 2.4 pF} 630 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l54 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 800 230 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l56 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1000 230 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l58 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 1200 230 0 0 {name=l59 sig_type=std_logic lab=VSS}
+N 620 -600 620 -570 {lab=VDD}
+N -400 -600 620 -600 {lab=VDD}
+N 620 -510 620 -480 {lab=VH}
+N 360 -480 440 -480 {lab=VH}
+N 440 -480 620 -480 {lab=VH}
+N 620 -480 820 -480 {lab=VH}
+N 440 -480 440 -450 {lab=VH}
+N 820 -480 820 -450 {lab=VH}
+N 480 -420 500 -420 {lab=D1}
+N 500 -420 780 -420 {lab=D1}
+N 440 -390 440 -360 {lab=D1}
+N 440 -360 500 -360 {lab=D1}
+N 500 -360 500 -420 {lab=D1}
+N 500 -360 560 -360 {lab=D1}
+N 440 -360 440 -330 {lab=D1}
+N 820 -390 820 -360 {lab=VOUT}
+N 820 -360 820 -330 {lab=VOUT}
+N 820 -360 1000 -360 {lab=VOUT}
+N 1000 -360 1000 -330 {lab=VOUT}
+N 1000 -360 1160 -360 {lab=VOUT}
+N 1160 -360 1160 -330 {lab=VOUT}
+N 1160 -360 1240 -360 {lab=VOUT}
+N 360 -300 400 -300 {lab=VIN}
+N 860 -300 900 -300 {lab=VFB}
+N 440 -270 440 -240 {lab=T}
+N 820 -270 820 -240 {lab=T}
+N 440 -240 620 -240 {lab=T}
+N 620 -240 720 -240 {lab=T}
+N 720 -240 820 -240 {lab=T}
+N 620 -240 620 -210 {lab=T}
+N 620 -150 620 -110 {lab=F2}
+N -320 -300 -320 -240 {lab=IB}
+N -320 -240 -320 -210 {lab=IB}
+N -320 -240 -200 -240 {lab=IB}
+N -200 -240 -200 -180 {lab=IB}
+N -280 -180 -200 -180 {lab=IB}
+N -200 -180 -60 -180 {lab=IB}
+N -60 -180 580 -180 {lab=IB}
+N -60 -180 -60 -150 {lab=IB}
+N -320 -150 -320 -110 {lab=F1}
+N -320 -50 -320 0 {lab=VSS}
+N -60 -90 -60 0 {lab=VSS}
+N 620 -50 620 0 {lab=VSS}
+N 1000 -270 1000 0 {lab=VSS}
+N 1160 -270 1160 0 {lab=VSS}
+N -400 0 -320 0 {lab=VSS}
+N -320 0 -60 0 {lab=VSS}
+N -60 0 620 0 {lab=VSS}
+N 620 0 1000 0 {lab=VSS}
+N 1000 0 1160 0 {lab=VSS}
+C {ipin.sym} 360 -300 0 0 {name=p1 lab=VIN}
+C {opin.sym} 1240 -360 0 0 {name=p2 lab=VOUT}
+C {ipin.sym} 900 -300 0 1 {name=p8 lab=VFB}
+C {iopin.sym} -320 -300 3 0 {name=p3 lab=IB}
+C {ipin.sym} -440 -420 0 0 {name=p4 lab=PD}
+C {ipin.sym} -440 -380 0 0 {name=p5 lab=PDB}
+C {iopin.sym} -400 -600 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -400 0 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -180 0 1 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -180 0 0 {name=l1 sig_type=std_logic lab=VSS}
+T {IB diode, 5 uA from gieva_bias} -520 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 1 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -80 0 1 {name=l2 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} -320 -80 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {footer} -440 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 -120 0 0 {name=l4 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -60 -120 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {IB to VSS in PD} -40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {tail, 6 diode units, 30 uA} 660 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -80 0 0 {name=l7 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 620 -80 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {footer} 660 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=M6 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -300 0 1 {name=l9 sig_type=std_logic lab=VSS}
+T {pair at the replica's density,
+so the tail keeps its Vds} 240 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 1 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -300 0 0 {name=l10 sig_type=std_logic lab=VSS}
+T {feedback side, VFB joins VOUT
+in the parent} 880 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -420 0 1 {name=M8 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -420 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -420 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {mirror, long for a low offset} 580 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=M10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -540 0 0 {name=l13 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 620 -540 0 1 {name=l14 sig_type=std_logic lab=VDD}
+T {header} 660 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -300 0 0 {name=l15 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1160 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {VOUT to VSS in PD} 1180 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2.4 pF, dominant pole
+and decoupling of VCM} 1020 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 -330 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 560 -300 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 -210 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 360 -450 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 360 -420 0 0 {name=l19 sig_type=std_logic lab=VSS}
+T {wire loads} 240 -530 0 0 0.2 0.2 {}
+C {lab_wire.sym} 540 -480 0 0 {name=l20 sig_type=std_logic lab=VH}
+C {lab_wire.sym} 640 -420 0 0 {name=l21 sig_type=std_logic lab=D1}
+C {lab_wire.sym} 540 -240 0 0 {name=l22 sig_type=std_logic lab=T}
+C {lab_wire.sym} -320 -130 0 0 {name=l23 sig_type=std_logic lab=F1}
+C {lab_wire.sym} 620 -130 0 0 {name=l24 sig_type=std_logic lab=F2}

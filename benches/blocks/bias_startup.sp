@@ -7,7 +7,7 @@ Xbpd pd pd_in vdd 0 sg13g2_buf_1
 Xbfast fast fast_in vdd 0 sg13g2_buf_1
 
 Xbias pd fast pdb fastb vrepl ibc1 ib2 ib3 ib4 ibcm ibota ibfb ibpk ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
-Xcm vrepl vcm ibcm pd pdb vdd 0 gieva_cmbuf
+Xcm vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
 
 * IBC1 into a bench diode, the other coarse outputs into the stages
 Vmeas ibc1 ibd 0

@@ -15,7 +15,7 @@ Xbs3 s3 s3_in vdd 0 sg13g2_buf_1
 Xbs4 s4 s4_in vdd 0 sg13g2_buf_1
 
 Xbias pd fast pdb fastb vrepl ib1 ib2 ib3 ib4 ibcm ibota ibfb ibpk ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
-Xcm vrepl vcm ibcm pd pdb vdd 0 gieva_cmbuf
+Xcm vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
 
 * unused bias outputs into diode loads
 Xd5 ibota ibota 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1

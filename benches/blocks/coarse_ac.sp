@@ -9,7 +9,7 @@ Xbfast fast fast_in vdd 0 sg13g2_buf_1
 Xbs s s_in vdd 0 sg13g2_buf_1
 
 Xbias pd fast pdb fastb vrepl ib1 ib2 ibc3 ibc4 ibcm ibota ibfb ibpk ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
-Xcm vrepl vcm ibcm pd pdb vdd 0 gieva_cmbuf
+Xcm vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
 
 * unused bias outputs into diode loads
 Xd3 ibc3 ibc3 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
