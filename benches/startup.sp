@@ -1,0 +1,142 @@
+startup: bias, VCM and coupled nodes of the core after a supply ramp and after PD release
+.include $ROOT/spice/gieva_coarse4.spice
+.include $ROOT/spice/gieva_fine.spice
+.include $ROOT/spice/gieva_cmpbank.spice
+.include $ROOT/spice/gieva_core.spice
+
+* Supply ramps over 1 us, PD is high from 14 us to 17 us. FAST stays high through the ramp,
+* rises with PD and falls 1.5 us after the end of each event, as the search logic drives it.
+.param t_ramp=1u t_pd_on=14u t_pd_off=17u t_fast=1.5u
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vref vref_src 0 pwl(0 0 {t_ramp} 0.7)
+rref vref_src vref 100
+
+* control levels
+vpd pd_lvl 0 pwl(0 0 {t_pd_on} 0 {t_pd_on + 1n} {vdd} {t_pd_off} {vdd} {t_pd_off + 1n} 0)
+vfast fast_lvl 0 pwl(0 0 {t_ramp} {vdd} {t_ramp + t_fast} {vdd} {t_ramp + t_fast + 1n} 0
++ {t_pd_on} 0 {t_pd_on + 1n} {vdd} {t_pd_off + t_fast} {vdd} {t_pd_off + t_fast + 1n} 0)
+xbpd pd pd_lvl vdd 0 sg13g2_buf_1
+xbfast fast fast_lvl vdd 0 sg13g2_buf_1
+xlo pkrst vdd 0 sg13g2_tielo
+
+* maximum gain, the search logic's start code
+xhi s_hi vdd 0 sg13g2_tiehi
+
+xcore inp inn outp outn vref pd fast pkrst s_hi s_hi s_hi s_hi s_hi s_hi s_hi
++ cmp1 cmp2 cmp3 cmp4 cmp5 vdd 0 gieva_core
+
+* comparator outputs load a standard cell each
+xbc1 cmp1_b cmp1 vdd 0 sg13g2_buf_1
+xbc2 cmp2_b cmp2 vdd 0 sg13g2_buf_1
+xbc3 cmp3_b cmp3 vdd 0 sg13g2_buf_1
+xbc4 cmp4_b cmp4 vdd 0 sg13g2_buf_1
+xbc5 cmp5_b cmp5 vdd 0 sg13g2_buf_1
+
+* mixer output at its common mode, no tone
+vinp inp_src 0 dc 0.6
+vinn inn_src 0 dc 0.6
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+* ADC sampling load in track
+vadc adcg 0 pwl(0 0 {t_ramp} 1.9)
+xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswn outn adcg adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xcsp adcp 0 cap_cmim w=18.26u l=18.26u m=1
+xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
+
+* A 1 Tohm shunt at every node (1 pA) gives the nodes between off devices in power-down a
+* defined level.
+.option method=gear rshunt=1e12
+.control
+save xcore.vcm xcore.vrepl
++ xcore.xcoarse.x1.gp xcore.xcoarse.x1.gn xcore.xcoarse.x2.gp xcore.xcoarse.x2.gn
++ xcore.xcoarse.x3.gp xcore.xcoarse.x3.gn xcore.xcoarse.x4.gp xcore.xcoarse.x4.gn
++ xcore.xfine.xfbnet.gp xcore.xfine.xfbnet.gn xcore.xpeak.dp xcore.xpeak.dn
++ @n.xcore.xbias.xm22.nsg13_lv_pmos[ids] @n.xcore.xbias.xm24.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm26.nsg13_lv_pmos[ids] @n.xcore.xbias.xm28.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm30.nsg13_lv_pmos[ids] @n.xcore.xbias.xm32.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm34.nsg13_lv_pmos[ids] @n.xcore.xbias.xm36.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm38.nsg13_lv_pmos[ids] @n.xcore.xbias.xm40.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm42.nsg13_lv_pmos[ids] @n.xcore.xbias.xm44.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xm46.nsg13_lv_pmos[ids]
+tran 10n 30u 0 20n
+
+* short names, then a 10 ns grid so that a time is an index
+let vcm = xcore.vcm
+let vrepl = xcore.vrepl
+let c1_gp = xcore.xcoarse.x1.gp
+let c1_gn = xcore.xcoarse.x1.gn
+let c2_gp = xcore.xcoarse.x2.gp
+let c2_gn = xcore.xcoarse.x2.gn
+let c3_gp = xcore.xcoarse.x3.gp
+let c3_gn = xcore.xcoarse.x3.gn
+let c4_gp = xcore.xcoarse.x4.gp
+let c4_gn = xcore.xcoarse.x4.gn
+let fine_gp = xcore.xfine.xfbnet.gp
+let fine_gn = xcore.xfine.xfbnet.gn
+let peak_dp = xcore.xpeak.dp
+let peak_dn = xcore.xpeak.dn
+let ib_c1 = @n.xcore.xbias.xm22.nsg13_lv_pmos[ids]
+let ib_c2 = @n.xcore.xbias.xm24.nsg13_lv_pmos[ids]
+let ib_c3 = @n.xcore.xbias.xm26.nsg13_lv_pmos[ids]
+let ib_c4 = @n.xcore.xbias.xm28.nsg13_lv_pmos[ids]
+let ib_cm = @n.xcore.xbias.xm30.nsg13_lv_pmos[ids]
+let ib_ota = @n.xcore.xbias.xm32.nsg13_lv_pmos[ids]
+let ib_fb = @n.xcore.xbias.xm34.nsg13_lv_pmos[ids]
+let ib_pk = @n.xcore.xbias.xm36.nsg13_lv_pmos[ids]
+let ib_cmp1 = @n.xcore.xbias.xm38.nsg13_lv_pmos[ids]
+let ib_cmp2 = @n.xcore.xbias.xm40.nsg13_lv_pmos[ids]
+let ib_cmp3 = @n.xcore.xbias.xm42.nsg13_lv_pmos[ids]
+let ib_cmp4 = @n.xcore.xbias.xm44.nsg13_lv_pmos[ids]
+let ib_cmp5 = @n.xcore.xbias.xm46.nsg13_lv_pmos[ids]
+set nodes = ( vcm vrepl c1_gp c1_gn c2_gp c2_gn c3_gp c3_gn c4_gp c4_gn fine_gp fine_gn
++ peak_dp peak_dn ib_c1 ib_c2 ib_c3 ib_c4 ib_cm ib_ota ib_fb ib_pk
++ ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 )
+linearize $nodes
+
+* Each event is judged from its start (end of the ramp at 1 us, PD falling at 17 us) to the
+* end of its window (14 us, 30 us). The final value is the mean of the window's last 0.5 us,
+* and drift is how far it moved over the 2 us before that. The indices follow the .param
+* times above.
+let worst = 0
+foreach event 0 1
+  if $event = 0
+    set name = ramp
+    let first = 100
+    let last = 1400
+  else
+    set name = pd
+    let first = 1700
+    let last = 3001
+  end
+  let settle_idx = 0
+  let drift = 0
+  set slowest = none
+  foreach node $nodes
+    let x = {$node}
+    let final = mean(x[last - 50, last - 1])
+    let before = mean(x[last - 250, last - 201])
+    let outside = abs(x[first, last - 1] / final - 1) gt 0.02
+    let idx = vecmax(outside * (vector(last - first) + 1))
+    if idx > settle_idx
+      let settle_idx = idx
+      set slowest = $node
+    end
+    let moved = abs(before / final - 1)
+    if moved > drift
+      let drift = moved
+    end
+  end
+  let t_settle_us = settle_idx * 10n * 1e6
+  let drift_pct = drift * 100
+  echo "t_{$name}_us = $&t_settle_us"
+  echo "drift_{$name}_pct = $&drift_pct"
+  echo "last to settle after $name: $slowest"
+  if t_settle_us > worst
+    let worst = t_settle_us
+  end
+end
+echo "t_us = $&worst"
+.endc
+.end
