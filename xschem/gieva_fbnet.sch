@@ -220,13 +220,13 @@ T {Rp, 1 Mohm: with 2 pF the input recovers from an overload or a snap in 2 us} 
 C {sg13g2_pr/rhigh.sym} 1820 800 0 0 {name=R2 w=0.5e-6 l=169e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1820 770 0 0 {name=l133 lab=GN}
 C {lab_pin.sym} 1820 830 0 0 {name=l134 lab=VG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M30 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M30 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l135 lab=GP}
 C {lab_pin.sym} 20 1030 0 0 {name=l136 lab=VG}
 C {lab_pin.sym} -20 1000 0 0 {name=l137 lab=FAST}
 C {lab_pin.sym} 20 1000 0 0 {name=l138 lab=VSS}
-T {snap switch, gates near 0.25 V need NMOS; wide, so the gate stays quiet against the signal while snapped} -60 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=M31 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {snap switch, gates near 0.2 V need NMOS; small, because its channel charge lands on GP at release and the 1 Mohm return takes 3 us to drain it} -60 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 0 {name=l139 lab=GN}
 C {lab_pin.sym} 280 1030 0 0 {name=l140 lab=VG}
 C {lab_pin.sym} 240 1000 0 0 {name=l141 lab=FAST}
