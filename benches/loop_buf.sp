@@ -79,15 +79,16 @@ foreach state 0 1
   meas ac phc find tph at=fc
   if fc < 0 or phc > 999
     set failed = 1
-  end
-  let pm = 180 + phc
-  let fc_mhz = fc / 1e6
-  let t0db = tdb[0]
-  echo "pm_fast{$state}_deg = $&pm"
-  echo "fc_fast{$state}_mhz = $&fc_mhz"
-  echo "loop_fast{$state}_db = $&t0db"
-  if pm < $worst
-    set worst = "$&pm"
+  else
+    let pm = 180 + phc
+    let fc_mhz = fc / 1e6
+    let t0db = tdb[0]
+    echo "pm_fast{$state}_deg = $&pm"
+    echo "fc_fast{$state}_mhz = $&fc_mhz"
+    echo "loop_fast{$state}_db = $&t0db"
+    if pm < $worst
+      set worst = "$&pm"
+    end
   end
   alter iinj ac = 0
 end

@@ -125,15 +125,16 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac phc find tph at=fc
   if fc < 0 or phc > 999
     set failed = 1
-  end
-  let pm = 180 + phc
-  let fc_mhz = fc / 1e6
-  let t0db = tdb[0]
-  echo "pm_t{$code}_deg = $&pm"
-  echo "fc_t{$code}_mhz = $&fc_mhz"
-  echo "loop_t{$code}_db = $&t0db"
-  if pm < $worst
-    set worst = "$&pm"
+  else
+    let pm = 180 + phc
+    let fc_mhz = fc / 1e6
+    let t0db = tdb[0]
+    echo "pm_t{$code}_deg = $&pm"
+    echo "fc_t{$code}_mhz = $&fc_mhz"
+    echo "loop_t{$code}_db = $&t0db"
+    if pm < $worst
+      set worst = "$&pm"
+    end
   end
 
   * Common-mode loop gain as the product of the CMFB pair's gain (CMS to CMC, driven from
@@ -149,15 +150,16 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac phcc find tcph at=fcc
   if fcc < 0 or phcc > 999
     set failed = 1
-  end
-  let cmpm = 180 + phcc
-  let fcc_mhz = fcc / 1e6
-  let tc0db = tcdb[0]
-  echo "cm_pm_t{$code}_deg = $&cmpm"
-  echo "cm_fc_t{$code}_mhz = $&fcc_mhz"
-  echo "cm_loop_t{$code}_db = $&tc0db"
-  if cmpm < $cmworst
-    set cmworst = "$&cmpm"
+  else
+    let cmpm = 180 + phcc
+    let fcc_mhz = fcc / 1e6
+    let tc0db = tcdb[0]
+    echo "cm_pm_t{$code}_deg = $&cmpm"
+    echo "cm_fc_t{$code}_mhz = $&fcc_mhz"
+    echo "cm_loop_t{$code}_db = $&tc0db"
+    if cmpm < $cmworst
+      set cmworst = "$&cmpm"
+    end
   end
 end
 
