@@ -40,6 +40,10 @@ Gain depended on the source impedance by 0.18 dB (fine_ac)
    A 1 Mohm Rp loaded the coupled input. Rp became 5 Mohm and the coupling cap 2 pF, leaving
    0.05 dB between 5 and 30 kohm of source.
 
+Fine-stage coupled gates slow after FAST (startup, 4.7 us at ss_cold)
+   The 8/1 um NMOS snap switch left about 10 mV of channel charge on GP at release, which drains
+   through the 1 Mohm return in about 3.6 us. The switch is now 2/0.5 um.
+
 Operating point wrong at most corners (fine_op)
    Newton failed and ngspice fell back to a 10 us transient operating point, too short for the
    input's RC, and one code showed -42 dB. The block benches set node hints and ``optran``.
@@ -146,6 +150,44 @@ agc took 4 to 5 CPU-minutes a run
    Two thirds of its 37,500 timepoints were cut by the charge test after each clock edge. With
    trtol 20 and chgtol 1 pC the step is held by the 10 ns limit and the breakpoints, 9,100
    timepoints and 68 s at tt, -44.75 dBm, with the same code and out_db 0.012 dB apart.
+
+Start-up at ff_hot 2.53 us (startup)
+   The coarse FAST switches (120/0.5 um) put about 27 mV of channel charge on the first stage's
+   10 pF gates when they open, and it drains through Rp. A slower FASTB edge only reached 2.25 us,
+   because VCM is kicked with the gates.
+
+Loop-gain benches took 92 s at tt (loop_fine)
+   Newton failed at some corners and each of the 32 operating points spent 4 to 5 s in gmin and
+   source stepping. Each is now a 40 us transient operating point, within 12 uV of the Newton
+   solution.
+
+Common-mode loop reading void (loop_fine)
+   The deck read a vector that it never saved, so every run was void. It is saved now, and the
+   common-mode excitations share the differential runs.
+
+Layout
+------
+
+The cap_cmim generator stops at 30 um a side
+   Each 10 pF capacitor is a 3 by 3 array of 27.2 um units. The array joins units only within a
+   column, so LVS first saw six capacitors. The units are joined by a TopMetal1 bar and a Metal5
+   bar, the TopMetal1 bar 0.6 um below the array, which cleared MIM.e and TM1.b.
+
+Guard ring 0.04 um from the gate end (pSD.i, pSD.j)
+   The MOS generator with gate contacts on one side only. Contact rows are placed on both sides.
+
+Thin metal around small vias (V1.c, M2.c1, V2.c1)
+   Magic's 0.2 um via areas leave 5 nm of metal around the cut. Metal1 and Metal2 are painted
+   separately with end margins.
+
+EXTBlock over the guard-ring contacts (Rppd.c, Rhi.d)
+   EXTBlock copied from pSD covered the ring's contacts. It is grown 0.18 um from the resistor
+   poly, heads included.
+
+Extracted stage doubled the agc run time
+   Magic extracts one device per finger, 110 MOS devices a stage against about 20 in the
+   schematic, and an agc run took 162 s of CPU against 70 s on the schematic with the same 9,080
+   timepoints.
 
 Logic
 -----
