@@ -212,6 +212,19 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
      - No fix in this landing. Three changes were simulated and none holds ±0.25 dB with the
        headroom at ss_hot (``doc/failures.rst``). The 66 dB row is met at every corner.
      - ``gain.range_db`` at every corner; ``coarse_ac`` in ``doc/crossings.rst``
+   * - G4
+     - Every DC method failed on the channel at ss_cold, so the static benches took a transient
+       operating point after a supply ramp with a 1 Tohm shunt at every node.
+     - moderate
+     - Three causes were found on reduced decks: the detector's hold nodes have no DC path, the
+       fine OTA had a second DC state with its outputs near VSS, and Newton cannot start from
+       zero in the PMOS tap tree. Two 0.6 uA start-up sinks in gieva_ota remove the second
+       state, the static benches hold PKRST at time 0 so the holds start at VM, and node hints
+       from the ss_cold point (``make nodeset``) start Newton. A plain op now converges at four
+       corners and all 40 codes, and a gain run at ss_cold takes 4.5 s in place of 210 s. The
+       hints are a start point, not a circuit fix, and must be written again after a schematic
+       change.
+     - ``gain``, ``bw``, ``thd``, ``power`` and ``noise`` at every corner
    * - G5
      - The agc bench's logic clock came from d_osc, and the co-simulation ran ahead of the
        analog time 41 times a run.
@@ -222,8 +235,9 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
    * - G6
      - The leaf schematics were grids of devices with a label on every pin.
      - moderate
-     - gieva_coarse, gieva_cmbuf and gieva_mute are drawn as circuits. The other leaves were not
-       changed and stay as they are.
+     - gieva_coarse, gieva_cmbuf and gieva_mute are drawn as circuits. gieva_ota (two start-up
+       sinks added) and gieva_fbnet (snap switches resized) were changed and are still grids of
+       labelled devices; their redraw is open. The leaves that were not changed stay as they are.
      - LVS of gieva_coarse against its schematic
    * - G7
      - The mismatch rows run at tt only, while the coupling residue grows at the slow corners.
