@@ -28,11 +28,20 @@ VCM therefore follows the pair's Vgs over corners (0.57 V at ss_cold, 0.65 V at 
 Wake-up of the coupling network. Each coarse stage couples through 10 pF into about 160 kohm, and
 the fine stage through 2 pF into 1 Mohm, so the coupling settles far too slowly on its own. While
 FAST is high (the first 1.5 us after enable) long-channel PMOS switches short every Rp in the coarse
-stages, NMOS switches do the same in the fine stage and in the detector. The logic pulses FAST
-again for 4 clocks after every change of S, because the stage that switches steps its own
-amplified offset, and that step would otherwise reach the detector as an overload. A coupled gate
-keeps whatever it holds at the release, so the switches are wide enough (120/0.5 um, under 0.5
-kohm at the VCM of every corner) to hold the gate quiet against the signal while FAST is high.
+stages, NMOS switches do the same in the fine stage and in the detector. The logic raises FAST
+again for 8 clocks after every change of S or R, because the stage that switches steps its own
+amplified offset, and that step would otherwise reach the detector as an overload.
+
+A coupled gate keeps whatever its capacitor holds at the release, and while FAST is high the
+input side of each capacitor still follows the tone. Without care, every re-zero leaves about a
+third of the tone's instantaneous value as an offset that decays with Rp·C (1.6 us) through the
+next window, which is what made the first landing lock 2 to 4 dB low at the slow corners. The
+input mute (gieva_mute, a 200/400 um transmission gate across INP and INN) is therefore on
+whenever FAST is high. With the mixer's 500 ohm a side it takes the tone down by 17 dB at ss_cold
+(149 ohm) and by more than 35 dB at tt, so the coupled nodes settle to their DC level. Note that
+the mute also shorts the mixer's own DC offset, which returns as a step at the release. One
+millivolt of it costs at most one window (``doc/design_review.rst``, M1), and larger offsets
+are not simulated yet.
 
 Signal path
 -----------
@@ -95,9 +104,11 @@ inverter. It is not clocked, and the logic synchronises its output.
 Search logic
 ------------
 
-``rtl/gieva_search.sv`` holds the move table, the reversal rule, which keeps the lower-gain code
-when a one-code move would undo the previous one, and the rule that a locked loop moves only after
-two windows outside the hold band (overload acts at once). An up move due at k = 35 raises R while
-R is below 2, so a weak packet that follows a strong one is still found. Across -105 to -1 dBm in
-0.25 dB steps the logic locks within 14.6 us of enable on an ideal channel (Icarus bench
-``tests/logic/search_sweep_tb.sv``), the worst case at -7.75 dBm.
+``rtl/gieva_search.sv`` holds the move table, the reversal rule and the rule that a locked loop
+moves only after two windows outside the hold band. A one-code rise that undoes a one-code fall
+is taken once, to read that code again. If it reads high a second time the band falls between the
+two codes and the lower one is held. An overload is acted on as soon as the synchroniser holds a
+reading taken after PKRST, without waiting for the end of the window. An up move due at k = 35
+raises R while R is below 2, so a weak packet that follows a strong one is still found. Across
+-105 to -1 dBm in 0.25 dB steps the logic locks within 12.6 us of enable on an ideal channel
+(Icarus bench ``tests/logic/search_sweep_tb.sv``), the worst case at -7.75 dBm.
