@@ -39,9 +39,9 @@ next window, which is what made the first landing lock 2 to 4 dB low at the slow
 input mute (gieva_mute, a 200/400 um transmission gate across INP and INN) is therefore on
 whenever FAST is high. With the mixer's 500 ohm a side it takes the tone down by 17 dB at ss_cold
 (149 ohm) and by more than 35 dB at tt, so the coupled nodes settle to their DC level. Note that
-the mute also shorts the mixer's own DC offset, which returns as a step at the release. One
-millivolt of it costs at most one window (``doc/design_review.rst``, M1), and larger offsets
-are not simulated yet.
+the mute also shorts the mixer's own DC offset, which returns as a step at the release. In two
+agc runs with 1 mV of it the loop still locked within ±0.5 dB, one of them a window later
+(``doc/design_review.rst``, M1). Larger offsets are not simulated yet.
 
 Signal path
 -----------
