@@ -77,6 +77,15 @@ Run the tests (measurement scripts and the logic's Icarus benches):
 
     make test
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make` | netlists of the leaves, the search logic for d_cosim, and the layout of gieva_coarse with its picture |
+| `make layout` | gieva_coarse from `layout/gieva_coarse.tcl` into `build/layout`, and `doc/gieva_coarse_layout.png` |
+| `make nodeset` | the static benches' node hints from the channel's operating point at ss_cold; run it after any schematic change |
+| `make sweep` | the agc bench at tt and ss_cold over 32 input levels off the function rows' grid, table in `doc/sweep.rst` (about 80 CPU-minutes) |
+
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
 configuration in `signoff/`.
 
@@ -90,4 +99,5 @@ configuration in `signoff/`.
 | `benches/` | signoff's decks; `benches/blocks/` holds the block benches |
 | `scripts/` | measurements in Tcl, tested by `tests/` |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design notes, review table, run times |
+| `layout/` | the Magic Tcl of gieva_coarse and the script that finishes its GDS and draws it |
+| `doc/` | design notes, review table, failures, crossings, the loop at the corners, the sweep, run times |
