@@ -12,7 +12,7 @@ set rl_w 1.0
 set rl_l 71.5
 # name   {w l ng}
 array set mos {
-    fast   {120 0.5 10}
+    fast   {20 0.5 2}
     pair   {40 0.5 8}
     bypass {10 0.13 2}
     tail   {80 1 10}

@@ -68,14 +68,15 @@ N 100 -150 200 -150 {lab=GP}
 N 200 -150 280 -150 {lab=GP}
 N 280 -150 430 -150 {lab=GP}
 N 200 -180 200 -150 {lab=GP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -210 0 0 {name=M1 l=0.5u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -210 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -240 0 1 {name=l11 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 160 -210 0 0 {name=l12 sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 200 -210 0 1 {name=l13 sig_type=std_logic lab=VDD}
-T {FAST snap, Ron*C 4 ns at tt,
-9 ns at ss_cold; it also holds the
-gate quiet, which keeps its level
-at release} 20 -320 0 0 0.2 0.2 {}
+T {FAST snap, Ron*C 22 ns at tt,
+32 ns at ss_cold; narrow to keep
+its charge kick at release small;
+it also holds the gate quiet,
+which keeps its level at release} 20 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 280 -120 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -90 0 0 {name=l14 sig_type=std_logic lab=VCM}
 T {Rp 163 kohm,
@@ -90,7 +91,7 @@ N 970 -150 1120 -150 {lab=GN}
 N 1120 -150 1200 -150 {lab=GN}
 N 1200 -150 1300 -150 {lab=GN}
 N 1200 -180 1200 -150 {lab=GN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -210 0 1 {name=M2 l=0.5u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -210 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -240 0 0 {name=l17 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1240 -210 0 1 {name=l18 sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 1200 -210 0 0 {name=l19 sig_type=std_logic lab=VDD}

@@ -9,7 +9,7 @@ vd d x 10m
 xbyp d vdd x 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 vd2 d2 x 10m
 * coarse FAST PMOS from a coupled gate to VCM, gate at 0 (gieva_coarse M1)
-xfast d2 0 x vdd sg13_lv_pmos w=120u l=0.5u ng=10 m=1
+xfast d2 0 x vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1
 vd3 d3 x 10m
 * detector FAST NMOS at VM (gieva_peak MNFP)
 xpkf d3 vdd x 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
