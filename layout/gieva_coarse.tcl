@@ -13,14 +13,14 @@ set rl_l 71.5
 # name   {w l ng}
 array set mos {
     fast   {20 0.5 2}
-    pair   {40 0.5 8}
+    pair   {40 0.5 4}
     bypass {10 0.13 2}
-    tail   {80 1 10}
+    tail   {80 1 4}
     footer {10 0.13 2}
     diode  {8 1 1}
     dfoot  {1 0.13 1}
     ibpd   {0.5 0.13 1}
-    load   {64 0.5 16}
+    load   {64 0.5 4}
     header {20 0.13 4}
     cmpd   {0.5 0.13 1}
 }
@@ -259,17 +259,21 @@ proc res_draw {inst device w l row x near far} {
     return $geo
 }
 
-# A row of MOS units in a pattern such as {D A B B A D}: each letter's units share its size,
-# and a dummy unit has every terminal on the bulk.
+# A row of MOS units in a pattern such as {D A B B A D}: each letter's units share its size.
+# A dummy is one finger of the same width, with every terminal on the bulk.
 proc mos_row {name device size row x pattern nets} {
     lassign $size w l ng
     set count [llength [lsearch -all $pattern A]]
     set unit [list [expr {double($w) / $count}] $l [expr {$ng / $count}]]
+    set dummy [list [expr {double($w) / $ng}] $l 1]
     set bulk [lindex [dict get $nets A] 3]
     set i 0
     foreach letter $pattern {
-        if {$letter eq "D"} {set unit_nets [lrepeat 4 $bulk]} else {set unit_nets [dict get $nets $letter]}
-        set geo [mos_draw ${name}_$i $device $unit $row $x $unit_nets]
+        if {$letter eq "D"} {
+            set geo [mos_draw ${name}_$i $device $dummy $row $x [lrepeat 4 $bulk]]
+        } else {
+            set geo [mos_draw ${name}_$i $device $unit $row $x [dict get $nets $letter]]
+        }
         set x [expr {$x + [width $geo] + $::gap}]
         incr i
     }

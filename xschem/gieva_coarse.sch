@@ -30,12 +30,12 @@ N 470 -400 700 -400 {lab=HD}
 N 700 -400 930 -400 {lab=HD}
 N 470 -400 470 -380 {}
 N 930 -400 930 -380 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -350 0 0 {name=M13 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -350 0 0 {name=M13 l=0.5u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 430 -350 0 0 {name=l3 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 470 -350 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {load source, gate at the drain CM;
 carries 3/4 of the pair current} 250 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 -350 0 1 {name=M14 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -350 0 1 {name=M14 l=0.5u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 -350 0 1 {name=l5 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 930 -350 0 0 {name=l6 sig_type=std_logic lab=VDD}
 N 470 -320 470 -260 {lab=OUTP}
@@ -81,11 +81,11 @@ C {sg13g2_pr/rhigh.sym} 280 -120 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rhigh body=
 C {lab_pin.sym} 280 -90 0 0 {name=l14 sig_type=std_logic lab=VCM}
 T {Rp 163 kohm,
 gate return to VCM} 180 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M3 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M3 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {pair, L and density
 of the bias core} 480 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 1 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 1 {name=M4 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 930 -150 0 0 {name=l16 sig_type=std_logic lab=VSS}
 N 970 -150 1120 -150 {lab=GN}
 N 1120 -150 1200 -150 {lab=GN}
@@ -104,7 +104,7 @@ N 380 -120 470 -120 {lab=SP}
 N 380 -120 380 -90 {lab=SP}
 C {sg13g2_pr/rppd.sym} 470 -60 0 0 {name=R3 w=1e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {Rf half, sets the 14 dB gain} 490 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M6 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M6 l=1u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 -60 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {tail, 10x the IB diode} 240 -20 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ N 930 -120 930 -90 {lab=SN}
 N 930 -120 1020 -120 {lab=SN}
 N 1020 -120 1020 -90 {lab=SN}
 C {sg13g2_pr/rppd.sym} 930 -60 0 0 {name=R4 w=1e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -60 0 1 {name=M7 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -60 0 1 {name=M7 l=1u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -60 0 1 {name=l26 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1020 -60 0 0 {name=l27 sig_type=std_logic lab=VSS}
 N 1020 -30 1020 0 {lab=TN}
