@@ -11,11 +11,13 @@ set rb_l 146
 set rl_w 1.0
 set rl_l 71.5
 # name   {w l ng}
+# The tail fingers stay 8 um wide, as the IB diode's. With 20 um fingers the kit's model gives
+# the tails 1.7 to 1.8 times the current that the 10x mirror is meant to give.
 array set mos {
     fast   {20 0.5 2}
     pair   {40 0.5 4}
     bypass {10 0.13 2}
-    tail   {80 1 4}
+    tail   {80 1 10}
     footer {10 0.13 2}
     diode  {8 1 1}
     dfoot  {1 0.13 1}

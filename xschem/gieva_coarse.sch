@@ -104,10 +104,11 @@ N 380 -120 470 -120 {lab=SP}
 N 380 -120 380 -90 {lab=SP}
 C {sg13g2_pr/rppd.sym} 470 -60 0 0 {name=R3 w=1e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {Rf half, sets the 14 dB gain} 490 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M6 l=1u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M6 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 -60 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {tail, 10x the IB diode} 240 -20 0 0 0.2 0.2 {}
+T {tail, 10x the IB diode;
+8u fingers, as the diode's} 240 -20 0 0 0.2 0.2 {}
 N 380 -30 380 0 {lab=TP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 30 0 0 {name=M8 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l23 sig_type=std_logic lab=PDB}
@@ -118,7 +119,7 @@ N 930 -120 930 -90 {lab=SN}
 N 930 -120 1020 -120 {lab=SN}
 N 1020 -120 1020 -90 {lab=SN}
 C {sg13g2_pr/rppd.sym} 930 -60 0 0 {name=R4 w=1e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -60 0 1 {name=M7 l=1u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -60 0 1 {name=M7 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -60 0 1 {name=l26 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1020 -60 0 0 {name=l27 sig_type=std_logic lab=VSS}
 N 1020 -30 1020 0 {lab=TN}
