@@ -30,12 +30,12 @@ N 470 -400 700 -400 {lab=HD}
 N 700 -400 930 -400 {lab=HD}
 N 470 -400 470 -380 {}
 N 930 -400 930 -380 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -350 0 0 {name=M13 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -350 0 0 {name=M13 l=0.5u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 430 -350 0 0 {name=l3 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 470 -350 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {load source, gate at the drain CM;
 carries 3/4 of the pair current} 250 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 -350 0 1 {name=M14 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -350 0 1 {name=M14 l=0.5u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 -350 0 1 {name=l5 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 930 -350 0 0 {name=l6 sig_type=std_logic lab=VDD}
 N 470 -320 470 -260 {lab=OUTP}
@@ -68,29 +68,30 @@ N 100 -150 200 -150 {lab=GP}
 N 200 -150 280 -150 {lab=GP}
 N 280 -150 430 -150 {lab=GP}
 N 200 -180 200 -150 {lab=GP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -210 0 0 {name=M1 l=0.5u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -210 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -240 0 1 {name=l11 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 160 -210 0 0 {name=l12 sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 200 -210 0 1 {name=l13 sig_type=std_logic lab=VDD}
-T {FAST snap, Ron*C 4 ns at tt,
-9 ns at ss_cold; it also holds the
-gate quiet, which keeps its level
-at release} 20 -320 0 0 0.2 0.2 {}
+T {FAST snap, Ron*C 22 ns at tt,
+32 ns at ss_cold; narrow to keep
+its charge kick at release small;
+it also holds the gate quiet,
+which keeps its level at release} 20 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 280 -120 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -90 0 0 {name=l14 sig_type=std_logic lab=VCM}
 T {Rp 163 kohm,
 gate return to VCM} 180 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M3 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M3 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {pair, L and density
 of the bias core} 480 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 1 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 1 {name=M4 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 930 -150 0 0 {name=l16 sig_type=std_logic lab=VSS}
 N 970 -150 1120 -150 {lab=GN}
 N 1120 -150 1200 -150 {lab=GN}
 N 1200 -150 1300 -150 {lab=GN}
 N 1200 -180 1200 -150 {lab=GN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -210 0 1 {name=M2 l=0.5u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -210 0 1 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -240 0 0 {name=l17 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1240 -210 0 1 {name=l18 sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 1200 -210 0 0 {name=l19 sig_type=std_logic lab=VDD}
@@ -106,7 +107,8 @@ T {Rf half, sets the 14 dB gain} 490 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M6 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -60 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 -60 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {tail, 10x the IB diode} 240 -20 0 0 0.2 0.2 {}
+T {tail, 10x the IB diode;
+8u fingers, as the diode's} 240 -20 0 0 0.2 0.2 {}
 N 380 -30 380 0 {lab=TP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 30 0 0 {name=M8 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l23 sig_type=std_logic lab=PDB}
