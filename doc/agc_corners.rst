@@ -36,3 +36,20 @@ mismatch samples, on the schematics of commit e34616d:
 Every sample locked inside ±2 dB and within 16 us, so nothing needed mending. The offsets are
 the stages' mismatch after the AC coupling and the fine stage, and the detector's mean of the
 two holds takes them out of the reading.
+
+Input-level sweep
+-----------------
+
+``make sweep`` runs the agc bench at tt and ss_cold at 32 levels from -97.7 to -2.3 dBm, none of
+them on the six levels of the function rows, and writes ``doc/sweep.rst``. The table committed
+now comes from one run of that target on the schematics of commit 01a1ced, with the input mute at
+its first size (100/200 um) and gieva_coarse not yet drawn. It was not run again on the final
+tree, with the wider mute and the extracted stage, because of its cost (about 80 CPU-minutes).
+
+Every level that gave figures locked within ±2 dB and within 16 us: the worst level was -1.66 dB
+(ss_cold, -2.3 dBm) and the longest settle 10.5 us (tt, -7.8 dBm). Three runs stopped with
+'Timestep too small' and left no figures (tt at -2.3 and -4.7 dBm, ss_cold at -7.8 dBm), so they
+are listed as misses. The cause was not found. The same three levels were run again with the
+wider mute and all locked: tt at -4.7 dBm at -0.88 dB in 8.5 us, tt at -2.3 dBm at -0.65 dB in
+7.5 us and ss_cold at -7.8 dBm at -0.97 dB in 9.0 us (``signoff sim`` of the agc bench, one level
+each, schematics).
