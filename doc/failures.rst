@@ -18,7 +18,8 @@ THD of -41 dBc at S low, ss_cold (coarse_op)
 
 FAST snap too slow at ss_cold
    The PMOS switches were 12.5 kohm on at ss_cold (125 ns with 10 pF). They were widened to 24 um,
-   2.4 kohm at the VCM of that corner (switch_ron).
+   2.4 kohm at the VCM of that corner (switch_ron), later to 120 um, and are now 20/0.5 um
+   (2.9 kohm at ss_cold) to keep their release charge off the gates (start-up entry below).
 
 Coarse gain 13.0 dB at ss_hot, open (coarse_ac at four corners)
    The stage gives 13.96, 14.03, 13.00 and 13.54 dB with S high at tt, ss_cold, ss_hot and ff_hot.
@@ -154,7 +155,8 @@ agc took 4 to 5 CPU-minutes a run
 Start-up at ff_hot 2.53 us (startup)
    The coarse FAST switches (120/0.5 um) put about 27 mV of channel charge on the first stage's
    10 pF gates when they open, and it drains through Rp. A slower FASTB edge only reached 2.25 us,
-   because VCM is kicked with the gates.
+   because VCM is kicked with the gates. Switches of 20/0.5 um give 1.55 us at tt and ff_hot with
+   the extracted stage, but 4.04 us at ss_cold after the supply ramp, which is still open.
 
 Loop-gain benches took 92 s at tt (loop_fine)
    Newton failed at some corners and each of the 32 operating points spent 4 to 5 s in gmin and
