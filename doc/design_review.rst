@@ -212,6 +212,14 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
      - No fix in this landing. Three changes were simulated and none holds ±0.25 dB with the
        headroom at ss_hot (``doc/failures.rst``). The 66 dB row is met at every corner.
      - ``gain.range_db`` at every corner; ``coarse_ac`` in ``doc/crossings.rst``
+   * - G3
+     - The sign-off took about 238 CPU-minutes, against 100 CPU-minutes on a small CI machine.
+     - serious
+     - The agc deck's step control, true operating points in the static benches, a thd run of one
+       period, faults aimed at short benches (pd, LVS) and fewer fingers in the drawn stage. The
+       clean-clone ``.ci/run`` of commit b866556 took 100.3 CPU-minutes, 0.3 over the budget,
+       with the extracted stage in every bench; that miss stays open.
+     - ``doc/run_times.rst``
    * - G4
      - Every DC method failed on the channel at ss_cold, so the static benches took a transient
        operating point after a supply ramp with a 1 Tohm shunt at every node.

@@ -1,36 +1,50 @@
 Run times
 =========
 
-The plan budgets 100 CPU-minutes for a whole ``signoff run`` and no single run over 3 minutes at
-ss_cold. Both are missed at present. The figures below were read from ``/usr/bin/time`` around the
-named command on this project's 8-core machine, or, for ``.ci/run``, from the times it prints.
+CI may run on a 2-core machine with a 120-minute limit, so the whole ``.ci/run`` is budgeted at
+100 CPU-minutes (user plus system) and no single ngspice run may take over 3 minutes. The figures
+below were read from ``time -p`` around the named command on this project's 8-core machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Wall
-     - CPU
+     - CPU (user + system)
      - Conditions
-   * - ``signoff sim signoff/gieva.toml agc --corner ss_cold --samples 0 --at pin_dbm=-97``
-     - 248 s
-     - 249 s
-     - one other ngspice run beside it
+   * - ``env HOME=(empty) CI=true bash .ci/run``
+     - 865 s
+     - 6015 s (100.3 min)
+     - clean clone of commit b866556, alone on the machine, extracted gieva_coarse
+   * - ``signoff sim signoff/gieva.toml agc --corner tt --at pin_dbm=-44.75``
+     - 119 s
+     - 119 s
+     - extracted gieva_coarse (56 MOS devices), one other run beside it
+   * - the same on the schematic
+     - 70 s
+     - 70 s
+     - ``--schematic``, one other run beside it
    * - ``signoff sim signoff/gieva.toml thd --corner ss_cold --samples 0``
-     - 640 s
-     - 556 s
-     - a whole ``signoff run`` beside it, before gmin stepping was put back in the thd deck
-   * - ``signoff run signoff/gieva.toml``
-     - 1517 s
-     - 11543 s
-     - alone, before the static benches took their operating point from a supply ramp
-   * - ``signoff run signoff/gieva.toml`` inside ``.ci/run``
-     - 2060 s
-     - not read
-     - alone, on a clean clone; ``.ci/run`` took 2071 s in all
+     - 89 s
+     - 89 s
+     - schematic, before the layout was merged
+   * - ``signoff sim signoff/gieva.toml gain bw --corner ss_cold --samples 0``
+     - 11 s
+     - 11 s
+     - extracted gieva_coarse
+   * - ``signoff run signoff/gieva_coarse.toml``
+     - 9.5 s
+     - 21 s
+     - DRC, LVS, extraction and coarse_bw at three corners
 
-Most of the agc run goes to ngspice's timestep control at the edges of the 16 MHz ADC clock and at
-the digital events of the search logic, about 900 accepted timepoints a microsecond. Most of a thd
-run at ss_cold goes to operating points: every DC method fails on the channel there and ngspice
-falls back to its transient operating point once per code. Finding why Newton fails from the
-fine stage's hints is the first step to bring both runs inside the budget.
+The CPU budget is missed by 0.3 minutes. Most of it goes to the 30 agc runs (six levels at four
+corners and six mismatch samples), about two minutes each with the extracted stage, and to the
+ten thd runs. No single run was seen over 3 minutes, but the per-run times of the CI run itself
+were not read out, so the slowest agc run at ss_cold with the extracted stage is not known
+exactly (155 s with the earlier 110-device extraction).
+
+The agc run's cost is set by its timepoints and by the number of MOS devices. The deck lets the
+10 ns step limit and the clock's breakpoints hold the step (trtol 20, chgtol 1 pC), which took a
+run from 299 s to 68 s on the schematic. Magic extracts one device per finger, so the stage was
+redrawn with fewer, wider fingers (110 to 56 devices a stage). The static benches take a true
+operating point from committed node hints, which took a gain run at ss_cold from 210 s to 5 s.
