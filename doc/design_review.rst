@@ -201,8 +201,8 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
        an offset that decays with Rp·C (1.6 us). The input mute (gieva_mute) now shorts INP to INN
        while FAST is high, every change of S or R re-zeroes for 8 clocks, an overload acts as soon
        as it is read, and a rise that undoes a fall is taken once before the lower code is held.
-       The 24 runs of the six levels at four corners lock within -1.73 to +0.94 dB in at most
-       14.5 us (schematic, agc_all run of commit 01a1ced).
+       In the clean-clone CI run of commit b866556 (extracted gieva_coarse) the 24 runs of the six
+       levels at four corners lock within -1.55 to +1.26 dB in at most 9.0 us.
      - ``function`` and ``settle`` at every corner; ``make sweep`` (``doc/sweep.rst``);
        ``tests/logic``
    * - G2
