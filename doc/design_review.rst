@@ -217,8 +217,8 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
      - serious
      - The agc deck's step control, true operating points in the static benches, a thd run of one
        period, faults aimed at short benches (pd, LVS) and fewer fingers in the drawn stage. The
-       clean-clone ``.ci/run`` of commit b866556 took 100.3 CPU-minutes, 0.3 over the budget,
-       with the extracted stage in every bench; that miss stays open.
+       clean-clone ``.ci/run`` of commit b866556 took 100.3 CPU-minutes and a second run 113.1,
+       over the budget, with the extracted stage in every bench; that miss stays open.
      - ``doc/run_times.rst``
    * - G4
      - Every DC method failed on the channel at ss_cold, so the static benches took a transient

@@ -16,6 +16,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 865 s
      - 6015 s (100.3 min)
      - clean clone of commit b866556, alone on the machine, extracted gieva_coarse
+   * - the same, second run
+     - 978 s
+     - 6788 s (113.1 min)
+     - clean clone of commit 60d2f8e (documents and the pending list changed only), exit 0,
+       SIGNOFF OPEN
    * - ``signoff sim signoff/gieva.toml agc --corner tt --at pin_dbm=-44.75``
      - 119 s
      - 119 s
@@ -37,7 +42,8 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The CPU budget is missed by 0.3 minutes. Most of it goes to the 30 agc runs (six levels at four
+The CPU budget is missed: 100.3 and 113.1 CPU-minutes in two runs of nearly the same tree, so
+the spread between runs alone is over 10%. Most of it goes to the 30 agc runs (six levels at four
 corners and six mismatch samples), about two minutes each with the extracted stage, and to the
 ten thd runs. No single run was seen over 3 minutes, but the per-run times of the CI run itself
 were not read out, so the slowest agc run at ss_cold with the extracted stage is not known

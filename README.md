@@ -65,7 +65,8 @@ with a worst locked level of -1.65 dB and a worst THD of -46.6 dBc. The start-up
 ss_cold after the supply ramp, and the search logic's strong-then-weak scenario relocks in 13.07
 us against its bench's own 12 us; both are on the pending list. gieva_coarse alone passes DRC,
 LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
-whole `.ci/run` took 865 s on 8 cores and 100.3 CPU-minutes ([doc/run_times.rst](doc/run_times.rst)).
+whole `.ci/run` took 865 s on 8 cores and 100.3 CPU-minutes, and 113.1 CPU-minutes in a second
+run of commit 60d2f8e, which ended SIGNOFF OPEN with exit 0 ([doc/run_times.rst](doc/run_times.rst)).
 
 ## Use
 
