@@ -9,7 +9,7 @@ proc nodesets {text} {
             error "not a number for $name: $value"
         }
         # branch currents and model-internal nodes are not hints
-        if {[string match *#branch $name] || [string match *#* $name]} continue
+        if {[string match *#* $name]} continue
         if {[string match @* $name] || [string match i(* $name]} continue
         lappend hints [format ".nodeset v(%s)=%.4f" $name $value]
     }
