@@ -21,6 +21,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 6788 s (113.1 min)
      - clean clone of commit 60d2f8e (documents and the pending list changed only), exit 0,
        SIGNOFF OPEN
+   * - the same, third run
+     - 1135 s
+     - 7949 s (132.5 min)
+     - clean clone of commit 3cf6198 (documents changed only since 60d2f8e), exit 0, SIGNOFF
+       OPEN, while no other work ran on the machine
    * - ``signoff sim signoff/gieva.toml agc --corner tt --at pin_dbm=-44.75``
      - 119 s
      - 119 s
@@ -42,8 +47,8 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The CPU budget is missed: 100.3 and 113.1 CPU-minutes in two runs of nearly the same tree, so
-the spread between runs alone is over 10%. Most of it goes to the 30 agc runs (six levels at four
+The CPU budget is missed: 100.3, 113.1 and 132.5 CPU-minutes in three runs of nearly the same
+tree, so the spread between runs alone is over 30% and the budget needs a large cut, not a trim. Most of it goes to the 30 agc runs (six levels at four
 corners and six mismatch samples), about two minutes each with the extracted stage, and to the
 ten thd runs. No single run was seen over 3 minutes, but the per-run times of the CI run itself
 were not read out, so the slowest agc run at ss_cold with the extracted stage is not known
