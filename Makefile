@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists nodeset layout test sweep clean
+.PHONY: all netlists nodeset layout picture test sweep clean
 all: netlists cosim layout
 
 include mk/cosim.mk
@@ -20,12 +20,19 @@ build/netlist/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/netlist -N $*.spice $<
 	@tail -n 1 $@ | grep -qx '.end' || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
 
-# node hints of the static benches, from the channel's operating point at ss_cold
+# Node hints of the static benches, from the channel's operating point at ss_cold. Every bench
+# simulates the drawn gieva_coarse, whose inner nets have other names, so they get no hints.
+# The loop benches hold the channel's blocks under their own instance names.
+NODESET_OP := build/nodeset/spec/channel_op/ss_cold/channel_op.txt
+DRAWN      := xcore.xcoarse.x1.=- xcore.xcoarse.x2.=- xcore.xcoarse.x3.=- xcore.xcoarse.x4.=-
 nodeset: netlists
 	signoff sim benches/blocks/blocks.toml channel_op --corner ss_cold --samples 0 -j1 --out build/nodeset
-	tclsh scripts/nodeset.tcl build/nodeset/spec/channel_op/ss_cold/channel_op.txt > benches/include/channel_nodeset.inc
+	tclsh scripts/nodeset.tcl $(NODESET_OP) $(DRAWN) > benches/include/channel_nodeset.inc
+	tclsh scripts/nodeset.tcl $(NODESET_OP) $(DRAWN) xcore.= > benches/include/loop_buf_nodeset.inc
+	tclsh scripts/nodeset.tcl $(NODESET_OP) $(DRAWN) xcore.xcoarse.=- xcore.xfine.xfbnet.=xfb. \
+	  xcore.xfine.xota.=xota. xcore.xfine.=- xcore.= > benches/include/loop_fine_nodeset.inc
 
-# gieva_coarse drawn with the kit's Magic generators, finished and pictured in KLayout
+# gieva_coarse drawn with the kit's Magic generators and finished in KLayout
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -35,7 +42,14 @@ build/layout/gieva_coarse.gds: layout/gieva_coarse.tcl layout/gieva_coarse_gds.p
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gieva_coarse.tcl > build/layout.log 2>&1 \
 	  || { tail -n 20 build/layout.log; exit 1; }
-	$(PYTHON_EXE) layout/gieva_coarse_gds.py $@ doc/gieva_coarse_layout.png
+	$(PYTHON_EXE) layout/gieva_coarse_gds.py $@
+
+# the committed picture of the layout, drawn again only on request
+picture: layout/gieva_coarse.tcl layout/gieva_coarse_gds.py
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gieva_coarse.tcl > build/layout.log 2>&1 \
+	  || { tail -n 20 build/layout.log; exit 1; }
+	$(PYTHON_EXE) layout/gieva_coarse_gds.py build/layout/gieva_coarse.gds doc/gieva_coarse_layout.png
 
 # measurement scripts and logic tests
 test:

@@ -8,12 +8,15 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.7
 rref vref_src vref 100
 
-* 16 MHz ADC clock at the supply's levels, through a kit buffer to the logic. The ADC's
-* bootstrapped gate drive below switches on the same edges, so the two share their timepoints.
-* The pulse's corners are breakpoints, so ngspice lands on every clock edge and the logic never
-* runs ahead of the analog time ('XSPICE time is behind vtime' came 41 times a run with a d_osc
-* clock, and in none of 88 runs at four corners since).
-vclk clk_src 0 pulse(0 {vdd} 2n 2n 2n 29.25n 62.5n)
+* 16 MHz ADC clock at the supply's levels, through a kit buffer to the logic; the ADC's
+* bootstrapped gate drive below is the same wave, so the two share their edges. The wave is a
+* square made smooth (tanh of a sine, 1.5 ns from 10% to 90%), not a pulse: each corner of a pulse is
+* a breakpoint, after which ngspice cuts the step to a tenth and doubles it back, and the four
+* corners a period made two thirds of the run's timepoints (9048 in place of 3070 at tt,
+* -44.75 dBm, same code, out_db 0.07 dB apart). The logic takes its clock from the buffer's output
+* through the bridge, so it steps on the analog edge, not on events of its own that ran ahead of
+* the analog time as d_osc's did ('XSPICE time is behind vtime').
+bclk clk_src 0 v = {vdd} * 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n))))
 rclk clk_src clk_in 1k
 xbclk clk clk_in vdd 0 sg13g2_buf_1
 
@@ -65,8 +68,8 @@ xbc3 cmp3_b cmp3 vdd 0 sg13g2_buf_1
 xbc4 cmp4_b cmp4 vdd 0 sg13g2_buf_1
 xbc5 cmp5_b cmp5 vdd 0 sg13g2_buf_1
 
-* ADC sampling load, clocked at 16 MHz with a 1.9 V gate and 2 ns edges
-vadc adc_src 0 pulse(0 1.9 2n 2n 2n 29.25n 62.5n)
+* ADC sampling load, clocked at 16 MHz with a 1.9 V gate on the clock's edges
+badc adc_src 0 v = 1.9 * 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n))))
 radc adc_src adcg 200
 xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xswn outn adcg adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -75,8 +78,8 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
 * In power-down at ss_cold some nodes sit between devices that are all off, so the operating
 * point has no solution. A 1 Tohm shunt at every node (1 pA) gives it one.
-* The step is held by the 10 ns maximum (50 points a period of the tone) and the clock's
-* breakpoints, and chgtol = 1 pC keeps the charge test from cutting it further. Against the
+* The step is held by the 10 ns maximum (50 points a period of the tone), and chgtol = 1 pC
+* keeps the charge test from cutting it further. Against the
 * default tolerances it took 68 s of CPU for a 21 us run in place of 299 s for 23 us (tt,
 * -44.75 dBm), with the same code and out_db 0.012 dB apart.
 .option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12

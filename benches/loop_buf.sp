@@ -37,12 +37,11 @@ xd6 ibcmp3 ibcmp3 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xd7 ibcmp4 ibcmp4 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xd8 ibcmp5 ibcmp5 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
+* Newton needs the hints to find the point from zero at the slow corners; without them it
+* fell back to gmin stepping and a transient op, 40 us of transient for every op.
+.include $ROOT/benches/include/loop_buf_nodeset.inc
 .option method=gear reltol=1e-4
 .control
-* Every op is a 40 us transient from the start, ten times the slowest coupling constant,
-* because Newton fails here at some corners and then spends seconds in gmin and source
-* stepping first.
-optran 0 0 0 100n 40u 0
 save vcm vfb vinj#branch
 let vsup = @vdd[dc]
 set vsup = "$&vsup"

@@ -63,12 +63,11 @@ xd6 ibcmp3 ibcmp3 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xd7 ibcmp4 ibcmp4 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xd8 ibcmp5 ibcmp5 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
+* Newton needs the hints to find the point from zero at the slow corners; without them it
+* fell back to gmin stepping and a transient op, 40 us of transient for every op.
+.include $ROOT/benches/include/loop_fine_nodeset.inc
 .option method=gear reltol=1e-4
 .control
-* Newton fails on this channel at some corners and then spends seconds in gmin and source
-* stepping before it falls back to a transient. Every op (one per ac) is therefore a
-* 40 us transient from the start, ten times the slowest coupling constant.
-optran 0 0 0 100n 40u 0
 save xp xn yp yn outp outn xota.cms xota.cmc vref_ota vinjp#branch vinjn#branch
 let vsup = @vdd[dc]
 let bit0 = vsup * (vector(8) % 2)

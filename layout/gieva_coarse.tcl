@@ -34,9 +34,11 @@ set track_w 0.3
 
 # Upper tracks take the top row's pins and lower tracks the bottom row's, so no stub of one row
 # can cross a stub of the other. Nets on both rows have a track in each zone, joined in Metal4.
-set upper {VCM FASTB R1M R2M GP_T GN_T VDD_T VSS_T}
+# GP_T and GN_T run the same length, each between two supply tracks (VSS_U is a second VSS
+# track with no pins), so the coupled gates see the same capacitance.
+set upper {VCM FASTB R1M R2M VSS_T GP_T VDD_T GN_T VSS_U}
 set lower {GP GN SP SN OUTP OUTN CM HD DA DB R3M R4M R5M R5A R5B R6M R7M S IB TP TN NF PDB PD VDD VSS}
-set joins {GP_T GP GN_T GN VDD_T VDD VSS_T VSS}
+set joins {GP_T GP GN_T GN VDD_T VDD VSS_T VSS VSS_U VSS}
 
 set root [pwd]
 set out $root/build/layout
@@ -378,6 +380,20 @@ set x [mos_one M11 sg13_lv_nmos $mos(dfoot) bottom $x {PDB NF VSS VSS}]
 set x [mos_one M12 sg13_lv_nmos $mos(ibpd) bottom $x {PD IB VSS VSS}]
 
 # ---- channel ------------------------------------------------------------------------------
+
+# The coupled gates' upper tracks and the supply tracks beside them span the same run. With GN_T
+# beside VDD_T over 100 um and GP_T beside neither supply, GN had 10 fF more to VDD than GP, and at
+# ss_cold each FAST release left a differential step that the channel's gain made a 4 us wander.
+set gate_run [list [expr {min([lindex $span(GP_T) 0], [lindex $span(GN_T) 0])}] \
+                   [expr {max([lindex $span(GP_T) 1], [lindex $span(GN_T) 1])}]]
+foreach t {GP_T GN_T VSS_T VDD_T VSS_U} {
+    if {[info exists span($t)]} {
+        set span($t) [list [expr {min([lindex $span($t) 0], [lindex $gate_run 0])}] \
+                           [expr {max([lindex $span($t) 1], [lindex $gate_run 1])}]]
+    } else {
+        set span($t) $gate_run
+    }
+}
 
 # Nets with a track in both zones are joined by Metal4 risers left of the rows.
 set xj -2.0

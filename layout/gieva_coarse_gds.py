@@ -1,5 +1,5 @@
-# Finishes Magic's GDS for gieva_coarse and draws doc/gieva_coarse_layout.png from it (KLayout).
-# Usage: $PYTHON_EXE layout/gieva_coarse_gds.py build/layout/gieva_coarse.gds doc/gieva_coarse_layout.png
+# Finishes Magic's GDS for gieva_coarse and, given a second path, draws the picture of it (KLayout).
+# Usage: $PYTHON_EXE layout/gieva_coarse_gds.py build/layout/gieva_coarse.gds [doc/gieva_coarse_layout.png]
 
 import os
 import sys
@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1], sys.argv[2]
+gds = sys.argv[1]
+png = sys.argv[2] if len(sys.argv) > 2 else None
 layout = db.Layout()
 layout.read(gds)
 
@@ -29,6 +30,8 @@ for cell in layout.each_cell():
     if name.startswith("rhigh"):
         cell.shapes(nsd).insert(body)
 layout.write(gds)
+if png is None:
+    sys.exit(0)
 
 # picture: devices and wiring only, with implants, markers and cuts hidden
 view = lay.LayoutView()

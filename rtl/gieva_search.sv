@@ -103,7 +103,11 @@ module gieva_search (
         end
       HOLD: ;
       default:
-        if (k == K_MAX) begin
+        // Below -14 dB the RF gain rises first: its 16 dB step lands below +2 dB, so it cannot
+        // overload, and a weak packet after a strong one is reached in fewer moves.
+        if (level == LOWEST && r < R_MAX) begin
+          r_next = r + 2'd1;
+        end else if (k == K_MAX) begin
           if (r < R_MAX) r_next = r + 2'd1;
         end else if (level == LOW) begin
           // A rise of one code that undoes a fall of one is taken once, to read that code again.

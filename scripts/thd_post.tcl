@@ -5,10 +5,16 @@ set folder [lindex $argv 0]
 if {$folder eq ""} {
     set folder $env(SIGNOFF_DIR)
 }
-set files [lsort [glob -nocomplain -directory $folder thd_*_*.txt]]
-if {[llength $files] != 40} {
-    puts stderr "expected 40 THD records in $folder, found [llength $files]"
-    exit 1
+# the channel's 36 codes k = 7n + T, T from 0 to 6 and to 7 at n = 4, one record each
+set files {}
+for {set k 0} {$k <= 35} {incr k} {
+    set n [expr {min($k / 7, 4)}]
+    set path [file join $folder thd_${n}_[expr {$k - 7 * $n}].txt]
+    if {![file exists $path]} {
+        puts stderr "no THD record of code $k in $folder: [file tail $path]"
+        exit 1
+    }
+    lappend files $path
 }
 
 # tone 1 MHz; the deck writes the measured period from 1.5 us on

@@ -19,4 +19,20 @@ test nodeset-empty "a listing without node voltages fails" -body {
     nodesets "No. of Data Rows : 1\n"
 } -returnCodes error -result {no node voltages in the listing}
 
+test rules-rename "a rule renames a prefix and the first matching rule wins" -body {
+    nodesets "xcore.xfine.xota.x = 0.5\nxcore.vcm = 0.6\n" {xcore.xfine.xota.=xota. xcore.=}
+} -result {{.nodeset v(xota.x)=0.5000} {.nodeset v(vcm)=0.6000}}
+
+test rules-order "the same rules in the other order strip the prefix first" -body {
+    nodesets "xcore.xfine.xota.x = 0.5\n" {xcore.= xcore.xfine.xota.=xota.}
+} -result {{.nodeset v(xfine.xota.x)=0.5000}}
+
+test rules-drop "FROM=- drops a name, and a name no rule matches stays" -body {
+    nodesets "xcore.xcoarse.x1.gp = 0.6\noutp = 0.7\n" {xcore.xcoarse.x1.=-}
+} -result {{.nodeset v(outp)=0.7000}}
+
+test rules-garbled "a rule without = fails" -body {
+    nodesets "outp = 0.7\n" {xcore.}
+} -returnCodes error -result {a rule is FROM=TO or FROM=-, not 'xcore.'}
+
 cleanupTests

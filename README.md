@@ -87,8 +87,9 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make` | netlists of the leaves, the search logic for d_cosim, and the layout of gieva_coarse with its picture |
-| `make layout` | gieva_coarse from `layout/gieva_coarse.tcl` into `build/layout`, and `doc/gieva_coarse_layout.png` |
+| `make` | netlists of the leaves, the search logic for d_cosim, and the layout of gieva_coarse |
+| `make layout` | gieva_coarse from `layout/gieva_coarse.tcl` into `build/layout` |
+| `make picture` | the layout again, and its picture `doc/gieva_coarse_layout.png` |
 | `make nodeset` | the static benches' node hints from the channel's operating point at ss_cold; run it after any schematic change |
 | `make sweep` | the agc bench at tt and ss_cold over 32 input levels off the function rows' grid, table in `doc/sweep.rst` (about 80 CPU-minutes) |
 
