@@ -15,7 +15,7 @@ rref vref_src vref 100
 * corners a period made two thirds of the run's timepoints (9048 in place of 3070 at tt,
 * -44.75 dBm, same code, out_db 0.07 dB apart). The logic takes its clock from the buffer's output
 * through the bridge, so it steps on the analog edge, not on events of its own that ran ahead of
-* the analog time as d_osc's did ('XSPICE time is behind vtime').
+* the analog time as d_osc's did ('XSPICE time is behind vtime', none in 30 runs at four corners).
 bclk clk_src 0 v = {vdd} * 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n))))
 rclk clk_src clk_in 1k
 xbclk clk clk_in vdd 0 sg13g2_buf_1

@@ -156,7 +156,7 @@ Start-up at ff_hot 2.53 us (startup)
    The coarse FAST switches (120/0.5 um) put about 27 mV of channel charge on the first stage's
    10 pF gates when they open, and it drains through Rp. A slower FASTB edge only reached 2.25 us,
    because VCM is kicked with the gates. Switches of 20/0.5 um give 1.55 us at tt and ff_hot with
-   the extracted stage, but 4.04 us at ss_cold after the supply ramp, which is still open.
+   the extracted stage, but 4.04 us at ss_cold after the supply ramp (see below).
 
 Loop-gain benches took 92 s at tt (loop_fine)
    Newton failed at some corners and each of the 32 operating points spent 4 to 5 s in gmin and
@@ -166,6 +166,30 @@ Loop-gain benches took 92 s at tt (loop_fine)
 Common-mode loop reading void (loop_fine)
    The deck read a vector that it never saved, so every run was void. It is saved now, and the
    common-mode excitations share the differential runs.
+
+Start-up at ss_cold 4.04 us with the drawn stage (startup)
+   The schematic settled in 1.52 us. The detector's coupled node wandered by 11 mV for 4 us after
+   FAST fell, following a differential output transient that started as a 12 uV step at the first
+   stage's output. Making the extracted capacitances of GP and GN equal removed it, and of those
+   only the one to VDD mattered: GN_T ran beside VDD_T for about 100 um, so GN had 10.95 fF to VDD
+   and GP 0.74 fF. GP_T and GN_T now run the same length, each between two supply tracks, and every
+   corner gives 1.52 us. A slower FASTB edge (116 and 435 ns) had not helped.
+
+agc and thd runs over 3 minutes at some corners (agc, thd)
+   A pulse's corners are breakpoints, and after each one ngspice cuts the step to a tenth. The
+   agc clocks had four a period, two thirds of the run's timepoints, and are now a smooth square
+   wave (9,048 to 3,070 timepoints at tt, -44.75 dBm, same code). thd spent 200 to 247 s a run on
+   40 codes with the truncation test cutting the step after FAST; it now runs the channel's 36
+   codes with trtol 20 and chgtol 1 pC, 131 s at tt with the worst code within 0.02 dB. KLU there
+   made every operating point need gmin stepping and was left out.
+
+Loop-gain benches spent 40 us of transient on every operating point (loop_fine, loop_buf)
+   Node hints from ``make nodeset``, renamed for the benches' own instance names, give a true
+   operating point at every corner in about a second, with the same phase margins within 0.1 deg.
+
+Strong-then-weak relock 13.07 us against the bench's 12 us (search)
+   From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
+   Below -14 dB the RF gain now rises first: R, R and k + 7 four times, 11.65 us.
 
 Layout
 ------
