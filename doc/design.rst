@@ -108,7 +108,31 @@ Search logic
 moves only after two windows outside the hold band. A one-code rise that undoes a one-code fall
 is taken once, to read that code again. If it reads high a second time the band falls between the
 two codes and the lower one is held. An overload is acted on as soon as the synchroniser holds a
-reading taken after PKRST, without waiting for the end of the window. An up move due at k = 35
-raises R while R is below 2, so a weak packet that follows a strong one is still found. Across
--105 to -1 dBm in 0.25 dB steps the logic locks within 12.6 us of enable on an ideal channel
+reading taken after PKRST, without waiting for the end of the window. A reading below -14 dB
+raises R first while R is below 2, because a 16 dB RF step from there lands below +2 dB and cannot
+overload the channel. Only then does the coarse code climb 14 dB a window. A weak packet that
+follows a strong one without power-down is reached in R, R and four coarse moves, and relocks in
+11.65 us in the search bench, where climbing the code first took 13.07 us. Any other up move due
+at k = 35 raises R while R is below 2. Across -105 to -1 dBm in 0.25 dB steps the logic locks within 12.6 us of enable on an ideal channel
 (Icarus bench ``tests/logic/search_sweep_tb.sv``), the worst case at -7.75 dBm.
+
+Layout of gieva_coarse
+----------------------
+
+The stage is drawn by ``layout/gieva_coarse.tcl`` from the kit's Magic device generators, in two
+rows on either side of a channel of Metal3 tracks. The top row holds the coupling network: the two
+10 pF capacitors at the ends (each a 3 x 3 array of MIM units), the Rp pair in between as six
+rhigh segments in the order dummy, GP, GN, GN, GP, dummy, and the two FAST switches. The bottom
+row holds the RL pair in the same common-centroid order, the loads and the pair interdigitated
+ABBA (the pair with a dummy finger at each end), the Rf pair in common centroid with Rb split into
+halves on either side of it, and the tails ABBA. Every device keeps its own guard ring.
+
+The coupled gates are the most sensitive nets of the channel, because a few microvolts there
+reach the output at full gain. Their upper tracks GP_T and GN_T run the same length, each between
+two supply tracks. In the first drawing GN_T ran beside VDD_T and GP_T beside neither, so GN had
+10 fF more to VDD. Each FAST release then left a differential step of 12 uV at the first stage's
+output, and at ss_cold the detector's coupled node took 4 us to settle after the supply ramp. The
+extracted capacitances of GP and GN now differ by 0.03 fF in total (100.26 and 100.23 fF), and the
+start-up row gives 1.52 us at every corner (``signoff sim signoff/gieva.toml startup``, extracted
+stage).
+

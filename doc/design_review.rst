@@ -320,7 +320,8 @@ so.
        no move.
      - moderate (as worked)
      - Wrong for the built circuit and logic. At ss_cold and -3 dBm the first window at k = 35
-       reads overload with 484 mV of hold, and HIGH at k = 0 steps R down while R is above 0.
+       reads overload with 484 mV of hold, and HIGH at k = 0 steps R down and k up to 7 while R
+       is above 0 (see R1 below).
      - ``agc`` at -3 dBm, every corner; ``tests/logic``
    * - M7
      - An early overload reading sees only part of a period, so it misses a hard-clipped output
@@ -332,5 +333,57 @@ so.
      - If the ADC's 1.9 V gate pulse drove the logic's buffer, its thin-oxide gates would see
        1.9 V.
      - minor
-     - Wrong for the bench. The buffer is fed by its own pulse at VDD with the ADC clock's edges.
+     - Wrong for the bench. The buffer is fed by its own clock wave at VDD, with the ADC clock's
+       edges.
      - ``benches/agc.sp``
+
+Review of the RF-first rule
+---------------------------
+
+To relock a weak packet that follows a strong one within the search bench's 12 us, a reading below
+-14 dB now raises R before the coarse code while R is below 2. A reviewer given only the
+specification and the changed plan ran the logic in Icarus around an ideal channel with a
+compressing front end: 113 first-packet levels against 449 second-packet levels from -110 to
++2 dBm, at 15 spreads of the RF steps (15 to 17 dB), the coarse stage (13.75 to 14.25 dB) and the
+fine step (1.9 to 2.1 dB), with silences of 0.5 to 12 us between packets and short first packets
+from enable. Searches from enable were the same as before the change at every spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - -2 dBm locks at k = 0, R = 0, and -16.4 dBm follows. The window reads -14.4 dB and R rises,
+       the next reads +1.6 dB, and HIGH at k = 0 stepped R down again, every 3 us for ever. Any
+       second packet about 16 or 32 dB below a strong first one did this (36 to 84 pairs a
+       spread), and so did a strong signal for the first 7.5 us after enable.
+     - serious
+     - HIGH at k = 0 with R above 0 now steps R down and k up to 7, 2 dB down as at any other
+       code. The reviewer ran this fix and a second one over every set without an oscillation.
+     - ``tests/logic/search_relock_tb.sv``: -2, -30 and -60 dBm, each followed by -102 to -2 dBm
+       in 0.5 dB steps, relocked in the hold band within 16 us with no move in the last 8 us (603
+       cases, worst 15.66 us); it fails 4 cases without the fix and 1 before the change (16.09 us)
+   * - R2
+     - With coarse stages of 14.25 dB and fine steps of 1.9 dB the step across a coarse boundary is
+       2.85 dB, wider than the 2.5 dB hold band. A weak packet after a strong one now ends more
+       often at R = 2 with a middle code and meets that gap (227 pairs against 113 before). The
+       worst case is held at -1.35 dB after 19.16 us.
+     - moderate
+     - None in the move table, because the spread causes it. The level stays within the ±2 dB of
+       the function rows. The built channel's boundary steps are measured by the gain bench at
+       every corner, and its locked levels by the agc runs and the sweep.
+     - ``gain`` at every corner; the logic bench around the model (pending)
+   * - R3
+     - A strong packet that arrives during a climb through silence now meets R = 2 with a low code
+       and reads overload for three windows (2.69 us) where the old plan read two (0.75 us), and
+       relocks in 8.22 us against 5.78 us.
+     - minor
+     - None. Both plans overload for several windows when a strong packet meets high gain, and the
+       relock stays inside 16 us.
+     - ``tests/logic/search_relock_tb.sv``
+

@@ -26,22 +26,28 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 7949 s (132.5 min)
      - clean clone of commit 3cf6198 (documents changed only since 60d2f8e), exit 0, SIGNOFF
        OPEN, while no other work ran on the machine
-   * - ``signoff sim signoff/gieva.toml agc --corner tt --at pin_dbm=-44.75``
-     - 119 s
-     - 119 s
-     - extracted gieva_coarse (56 MOS devices), one other run beside it
-   * - the same on the schematic
-     - 70 s
-     - 70 s
-     - ``--schematic``, one other run beside it
-   * - ``signoff sim signoff/gieva.toml thd --corner ss_cold --samples 0``
-     - 89 s
-     - 89 s
-     - schematic, before the layout was merged
-   * - ``signoff sim signoff/gieva.toml gain bw --corner ss_cold --samples 0``
-     - 11 s
-     - 11 s
-     - extracted gieva_coarse
+   * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
+     - 72 s
+     - 72 s
+     - the slowest agc run of the sign-off, extracted gieva_coarse, smooth clock, Sparse solver
+       (KLU since, 10% faster in three runs), one other run
+       beside it
+   * - the same at ff_hot
+     - 75 s
+     - 75 s
+     - as above
+   * - ``signoff sim signoff/gieva.toml thd --corner ss_hot --samples 0``
+     - 151 s
+     - 151 s
+     - the slowest thd run, 36 codes, extracted gieva_coarse, one other run beside it
+   * - the same at ff_hot
+     - 149 s
+     - 149 s
+     - as above
+   * - ``signoff sim signoff/gieva.toml loop_fine --corner ss_cold,tt,ss_hot,ff_hot``
+     - 
+     - 30 s
+     - four runs, node hints in place of a 40 us transient operating point
    * - ``signoff run signoff/gieva_coarse.toml``
      - 9.5 s
      - 21 s

@@ -99,7 +99,10 @@ module gieva_search (
           k_next   = k - 6'd1;
           one_down = 1'b1;
         end else if (r != 2'd0) begin
+          // 16 dB down and 14 dB up, so the move is 2 dB as at any other code. R down alone
+          // would read below -14 dB and raise R again, for ever.
           r_next = r - 2'd1;
+          k_next = 6'd7;
         end
       HOLD: ;
       default:
