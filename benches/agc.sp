@@ -82,9 +82,9 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 * keeps the charge test from cutting it further. Against the
 * default tolerances it took 68 s of CPU for a 21 us run in place of 299 s for 23 us (tt,
 * -44.75 dBm), with the same code and out_db 0.012 dB apart.
-* With the Sparse solver and the default gmin, 3 of 64 sweep runs stopped on 'timestep too small'
-* as FAST fell, and with KLU alone 2 others did. KLU with gmin at 10 pS runs all five through.
-.option klu method=gear gmin=1e-11 reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12
+* A few runs stop on 'timestep too small' as FAST falls: 3 of the 64 sweep runs with these options,
+* 2 others with KLU and 2 with KLU and gmin at 10 pS. The cause is not found (signoff/pending).
+.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12
 .control
 save v(outp) v(outn) v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(vdd)
 + v(fast) v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b)

@@ -42,14 +42,13 @@ Input-level sweep
 
 ``make sweep`` runs the agc bench at tt and ss_cold at 32 levels from -97.7 to -2.3 dBm, none of
 them on the six levels of the function rows, and writes ``doc/sweep.rst``. The table committed
-now comes from one run of that target on the schematics of commit 01a1ced, with the input mute at
-its first size (100/200 um) and gieva_coarse not yet drawn. It was not run again on the final
-tree, with the wider mute and the extracted stage, because of its cost (about 80 CPU-minutes).
+now comes from one run of that target on the tree of this sign-off (gieva_coarse extracted, every
+other leaf on its schematic, 80 CPU-minutes on 6 workers).
 
-Every level that gave figures locked within ±2 dB and within 16 us: the worst level was -1.66 dB
-(ss_cold, -2.3 dBm) and the longest settle 10.5 us (tt, -7.8 dBm). Three runs stopped with
-'Timestep too small' and left no figures (tt at -2.3 and -4.7 dBm, ss_cold at -7.8 dBm), so they
-are listed as misses. The cause was not found. The same three levels were run again with the
-wider mute and all locked: tt at -4.7 dBm at -0.88 dB in 8.5 us, tt at -2.3 dBm at -0.65 dB in
-7.5 us and ss_cold at -7.8 dBm at -0.97 dB in 9.0 us (``signoff sim`` of the agc bench, one level
-each, schematics).
+Every level that gave figures locked within ±2 dB and within 16 us: the worst level was -1.82 dB
+(ss_cold, -79.1 dBm) and the longest settle 10.5 us (tt, -45.0 dBm). Three runs stopped with
+'Timestep too small' as FAST fell and left no figures (tt at -26.4 dBm, ss_cold at -45.0 and
+-4.7 dBm), so they are listed as misses. Each of the three ran through alone with the KLU solver,
+at code 12, 14 and 2, locked at -0.73, +0.11 and -0.01 dB in 12.5, 5.0 and 10.0 us, but whole
+sweeps with KLU stopped other runs, so the deck keeps the Sparse solver and the fault stays open
+(``agc_timestep`` in ``signoff/pending``).

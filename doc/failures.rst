@@ -187,6 +187,14 @@ Loop-gain benches spent 40 us of transient on every operating point (loop_fine, 
    Node hints from ``make nodeset``, renamed for the benches' own instance names, give a true
    operating point at every corner in about a second, with the same phase margins within 0.1 deg.
 
+Runs that stop on 'timestep too small' as FAST falls (agc, open)
+   Of the 64 runs of ``make sweep``, 3 stopped at a FAST release with the Sparse solver (tt at
+   -26.4 dBm, ss_cold at -45.0 and -4.7 dBm). Each of them ran through with KLU or with gmin at
+   10 pS, but a whole sweep with KLU stopped 2 other runs, and one with KLU and gmin at 10 pS
+   stopped 2 of the first 3 again. The step falls to 1e-20 s within one timepoint, and the cause
+   is not found. The deck keeps the Sparse solver, with which every run of the sign-off's six
+   levels at four corners completes.
+
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
    Below -14 dB the RF gain now rises first: R, R and k + 7 four times, 11.65 us.
