@@ -1,4 +1,4 @@
-thd: distortion at 400 mVpp differential output for every code of the channel, 1 MHz tone
+thd: distortion at 400 mVpp differential output for every code, 1 MHz tone
 .include $ROOT/spice/gieva_coarse4.spice
 .include $ROOT/spice/gieva_fine.spice
 .include $ROOT/spice/gieva_cmpbank.spice
@@ -27,19 +27,15 @@ set high = "$&level"
 destroy
 shell rm -f thd_*_*.txt
 
-* the channel's 36 codes k = 7n + T: T runs 0 to 6 at each n, and to 7 at n = 4
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35
-    let n = floor($k / 7) - ($k eq 35)
-    let t = $k - 7 * n
-    let s4 = (n gt 0) * $high
-    let s3 = (n gt 1) * $high
-    let s2 = (n gt 2) * $high
-    let s1 = (n gt 3) * $high
-    let t0 = (t - 2 * floor(t / 2)) * $high
-    let t1 = (floor(t / 2) - 2 * floor(t / 4)) * $high
-    let t2 = floor(t / 4) * $high
-    set n_v = "$&n"
-    set t_v = "$&t"
+foreach n 0 1 2 3 4
+  foreach t 0 1 2 3 4 5 6 7
+    let s4 = ($n gt 0) * $high
+    let s3 = ($n gt 1) * $high
+    let s2 = ($n gt 2) * $high
+    let s1 = ($n gt 3) * $high
+    let t0 = ($t - 2 * floor($t / 2)) * $high
+    let t1 = (floor($t / 2) - 2 * floor($t / 4)) * $high
+    let t2 = floor($t / 4) * $high
     alter vs1 dc = $&s1
     alter vs2 dc = $&s2
     alter vs3 dc = $&s3
@@ -66,9 +62,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     * steps at ss_cold. The 16 ns limit moves codes 12 dB below the worst by up to 2 dB.
     tran 4n 2.5u 1.4u 16n
     let vout = v(outp) - v(outn)
-    wrdata thd_{$n_v}_{$t_v}.txt vout
+    wrdata thd_{$n}_{$t}.txt vout
     destroy
     alter @vfast[pwl] = [ 0 0 1u 0 ]
+  end
 end
 .endc
 .end

@@ -179,9 +179,9 @@ agc and thd runs over 3 minutes at some corners (agc, thd)
    A pulse's corners are breakpoints, and after each one ngspice cuts the step to a tenth. The
    agc clocks had four a period, two thirds of the run's timepoints, and are now a smooth square
    wave (9,048 to 3,070 timepoints at tt, -44.75 dBm, same code). thd spent 200 to 247 s a run on
-   40 codes with the truncation test cutting the step after FAST; it now runs the channel's 36
-   codes with trtol 20 and chgtol 1 pC, 131 s at tt with the worst code within 0.02 dB. KLU there
-   made every operating point need gmin stepping and was left out.
+   its 40 codes with the truncation test cutting the step after FAST; with trtol 20 and chgtol
+   1 pC it takes 155 s at ss_hot, the worst code within 0.02 dB. KLU there made every operating
+   point need gmin stepping and was left out.
 
 Loop-gain benches spent 40 us of transient on every operating point (loop_fine, loop_buf)
    Node hints from ``make nodeset``, renamed for the benches' own instance names, give a true

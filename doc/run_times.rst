@@ -37,13 +37,9 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 75 s
      - as above
    * - ``signoff sim signoff/gieva.toml thd --corner ss_hot --samples 0``
-     - 151 s
-     - 151 s
-     - the slowest thd run, 36 codes, extracted gieva_coarse, one other run beside it
-   * - the same at ff_hot
-     - 149 s
-     - 149 s
-     - as above
+     - 155 s
+     - 155 s
+     - the slowest thd run, 40 codes, extracted gieva_coarse, alone
    * - ``signoff sim signoff/gieva.toml loop_fine --corner ss_cold,tt,ss_hot,ff_hot``
      - 
      - 30 s

@@ -5,16 +5,17 @@ set folder [lindex $argv 0]
 if {$folder eq ""} {
     set folder $env(SIGNOFF_DIR)
 }
-# the channel's 36 codes k = 7n + T, T from 0 to 6 and to 7 at n = 4, one record each
+# one record for each of the 40 settings of n and T
 set files {}
-for {set k 0} {$k <= 35} {incr k} {
-    set n [expr {min($k / 7, 4)}]
-    set path [file join $folder thd_${n}_[expr {$k - 7 * $n}].txt]
-    if {![file exists $path]} {
-        puts stderr "no THD record of code $k in $folder: [file tail $path]"
-        exit 1
+for {set n 0} {$n <= 4} {incr n} {
+    for {set t 0} {$t <= 7} {incr t} {
+        set path [file join $folder thd_${n}_${t}.txt]
+        if {![file exists $path]} {
+            puts stderr "no THD record for n = $n, T = $t in $folder"
+            exit 1
+        }
+        lappend files $path
     }
-    lappend files $path
 }
 
 # tone 1 MHz; the deck writes the measured period from 1.5 us on

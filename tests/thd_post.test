@@ -4,18 +4,19 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set post [file join $root scripts thd_post.tcl]
 
-# A folder of records as benches/thd.sp writes them: one thd_N_T.txt a code, time and value from
-# 1.4 to 2.5 us, a 1 MHz tone of 0.2 V; harmonics is a dict of code -> {order ratio}.
+# A folder of records as benches/thd.sp writes them: one thd_N_T.txt for each n and T, time and
+# value from 1.4 to 2.5 us, a 1 MHz tone of 0.2 V; harmonics is a dict of "n t" -> {order ratio}.
 proc records {name harmonics {skip {}}} {
     set folder [file join $::root build tests thd_post $name]
     file delete -force $folder
     file mkdir $folder
     set pi [expr {acos(-1)}]
-    for {set k 0} {$k <= 35} {incr k} {
-        if {$k in $skip} continue
-        set n [expr {min($k / 7, 4)}]
-        set extra [expr {[dict exists $harmonics $k] ? [dict get $harmonics $k] : {}}]
-        set f [open [file join $folder thd_${n}_[expr {$k - 7 * $n}].txt] w]
+    for {set index 0} {$index < 40} {incr index} {
+        set n [expr {$index / 8}]
+        set t [expr {$index % 8}]
+        if {"$n $t" in $skip} continue
+        set extra [expr {[dict exists $harmonics "$n $t"] ? [dict get $harmonics "$n $t"] : {}}]
+        set f [open [file join $folder thd_${n}_${t}.txt] w]
         for {set i 0} {$i <= 275} {incr i} {
             set time [expr {1.4e-6 + $i * 4e-9}]
             set value [expr {0.2 * cos(2 * $pi * 1e6 * $time)}]
@@ -33,25 +34,29 @@ proc post {folder} {
     exec [info nameofexecutable] $::post $folder
 }
 
-test known "a 1% third harmonic at code 12 reads -40 dBc at code 12" -body {
-    post [records known {12 {3 0.01}}]
+test known "a 1% third harmonic at n = 1, T = 5 reads -40 dBc at code 12" -body {
+    post [records known {{1 5} {3 0.01}}]
 } -match regexp -result {thd_dbc = -40\.0\d\d\nworst_code = 12}
 
 test worst-first-order "-40 dBc at code 3 beats -60 dBc at code 30" -body {
-    post [records order1 {3 {3 0.01} 30 {2 0.001}}]
+    post [records order1 {{0 3} {3 0.01} {4 2} {2 0.001}}]
 } -match regexp -result {thd_dbc = -40\.0\d\d\nworst_code = 3}
 
 test worst-other-order "-40 dBc at code 30 beats -60 dBc at code 3" -body {
-    post [records order2 {3 {2 0.001} 30 {3 0.01}}]
+    post [records order2 {{0 3} {2 0.001} {4 2} {3 0.01}}]
 } -match regexp -result {thd_dbc = -40\.0\d\d\nworst_code = 30}
 
-test top-code "code 35 is n = 4, T = 7" -body {
-    post [records top {35 {3 0.01}}]
+test top-code "n = 4, T = 7 is code 35" -body {
+    post [records top {{4 7} {3 0.01}}]
 } -match regexp -result {worst_code = 35}
 
-test missing-code "a missing record fails and names its code" -body {
-    post [records missing {} {35}]
-} -returnCodes error -match glob -result {*no THD record of code 35*}
+test seven-code "n = 1, T = 7 is code 14, as n = 2, T = 0" -body {
+    post [records seven {{1 7} {3 0.01}}]
+} -match regexp -result {worst_code = 14}
+
+test missing-code "a missing record fails and names its setting" -body {
+    post [records missing {} {{3 7}}]
+} -returnCodes error -match glob -result {*no THD record for n = 3, T = 7*}
 
 test garbled "a record that is not numbers fails" -body {
     set folder [records garbled {}]

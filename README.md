@@ -39,34 +39,34 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit b866556 (the pending list then lacked the search scenario's line). gieva_coarse is
-the netlist extracted from its layout in all four places; every other leaf is its transistor
-schematic. The run writes the whole table to `build/signoff/gieva/spec/table.md`. Rows that miss
-are listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 90e749b. gieva_coarse is the netlist extracted from its
+layout in all four places; every other leaf is its transistor schematic. The run writes the whole
+table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `signoff/pending`.
 
 | Figure | Bench | tt | Worst corner | Row |
 |---|---|---|---|---|
 | gain range over 40 codes | gain | 69.23 dB | 66.08 dB, ss_hot | at least 66 dB |
 | largest deviation from the fitted line | gain | 0.13 dB | 0.34 dB, ss_hot | at most 1 dB |
 | -3 dB bandwidth at maximum gain | bw | 10.0 MHz | 7.7 MHz, ss_cold | at least 4 MHz |
-| worst THD at 400 mVpp out, 40 codes | thd | -47.5 dBc | -43.1 dBc, ff_hot | below -40 dBc |
-| locked level against 400 mVpp, six input levels | agc | -1.33 to +1.26 dB | -1.55 dB, ss_hot, -44.75 dBm | within ±2 dB |
-| lock time, six input levels | agc | | 9.0 us, ss_hot, -3 dBm | at most 16 us |
+| worst THD at 400 mVpp out, 40 codes | thd | -47.5 dBc | -43.2 dBc, ff_hot | below -40 dBc |
+| locked level against 400 mVpp, six input levels | agc | -1.37 to +1.16 dB | -1.65 dB, ss_hot, -44.75 dBm | within ±2 dB |
+| lock time, six input levels | agc | 8.0 us | 9.0 us, ss_cold, -3 dBm | at most 16 us |
 | supply power at maximum gain | power | 0.89 mW | | at most 1.2 mW (tt) |
 | power-down current, supply and VREF | pd | | 0.60 uA, ff_hot | at most 2 uA (ff_hot) |
-| fine stage loop phase margin, worst code | loop_fine | 65.9° | 63.6°, ff_hot | at least 50° |
+| fine stage loop phase margin, worst code | loop_fine | 65.9° | 63.5°, ff_hot | at least 50° |
 | fine stage common-mode margin, worst code | loop_fine | 73.2° | 71.6°, ff_hot | at least 50° |
 | common-mode buffer margin | loop_buf | 91.6° | 91.6°, tt | at least 50° |
-| bias, VCM and coupled nodes within 2% | startup | 1.55 us | 4.04 us, ss_cold (missed) | at most 2 us |
+| bias, VCM and coupled nodes within 2% | startup | 1.52 us | 1.52 us, every corner | at most 2 us |
 | input noise at 2 MHz, estimated from .noise | noise | 20.0 nV/rtHz | 23.5 nV/rtHz, ss_hot | 15 nV/rtHz (stretch) |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
-with a worst locked level of -1.65 dB and a worst THD of -46.6 dBc. The start-up row misses at
-ss_cold after the supply ramp, and the search logic's strong-then-weak scenario relocks in 13.07
-us against its bench's own 12 us; both are on the pending list. gieva_coarse alone passes DRC,
-LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
-whole `.ci/run` took 865 s on 8 cores and 100.3 CPU-minutes, and 113.1 CPU-minutes in a second
-run of commit 60d2f8e, which ended SIGNOFF OPEN with exit 0 ([doc/run_times.rst](doc/run_times.rst)).
+with a worst locked level of -1.79 dB and a worst THD of -47.1 dBc. The search logic's scenario
+bench, strong-then-weak relock among them, has no failed check (relock 11.64 us). gieva_coarse
+alone passes DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`,
+SIGNOFF PASS). The whole `.ci/run` took 672 s on 8 cores and 72.7 CPU-minutes, and ended SIGNOFF
+OPEN with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
+[doc/sweep.rst](doc/sweep.rst): 61 of 64 levels locked within ±2 dB and 16 us, and 3 runs stopped
+on a simulator error that is still open.
 
 ## Use
 
