@@ -26,6 +26,14 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 7949 s (132.5 min)
      - clean clone of commit 3cf6198 (documents changed only since 60d2f8e), exit 0, SIGNOFF
        OPEN, while no other work ran on the machine
+   * - the same, fourth run
+     - 672 s
+     - 4362 s (72.7 min)
+     - clean clone of commit 90e749b (thd on 36 codes), exit 0, SIGNOFF OPEN
+   * - the same, fifth run
+     - 736 s
+     - 4786 s (79.8 min)
+     - clean clone of commit 2b935a0 (thd on its 40 codes), exit 0, SIGNOFF OPEN
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
@@ -49,15 +57,23 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The CPU budget is missed: 100.3, 113.1 and 132.5 CPU-minutes in three runs of nearly the same
-tree, so the spread between runs alone is over 30% and the budget needs a large cut, not a trim. Most of it goes to the 30 agc runs (six levels at four
-corners and six mismatch samples), about two minutes each with the extracted stage, and to the
-ten thd runs. No single run was seen over 3 minutes, but the per-run times of the CI run itself
-were not read out, so the slowest agc run at ss_cold with the extracted stage is not known
-exactly (155 s with the earlier 110-device extraction).
+The fourth and fifth runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
+the same tree, showed that it needed a large cut. Most of it went to the 30 agc runs and the ten
+thd runs. Four changes brought the whole run under the budget:
 
-The agc run's cost is set by its timepoints and by the number of MOS devices. The deck lets the
-10 ns step limit and the clock's breakpoints hold the step (trtol 20, chgtol 1 pC), which took a
-run from 299 s to 68 s on the schematic. Magic extracts one device per finger, so the stage was
-redrawn with fewer, wider fingers (110 to 56 devices a stage). The static benches take a true
-operating point from committed node hints, which took a gain run at ss_cold from 210 s to 5 s.
+- The agc clocks are a smooth square wave in place of a pulse, whose four corners a period were
+  breakpoints after each of which ngspice cut the step to a tenth (9,048 to 3,070 timepoints at
+  tt, -44.75 dBm).
+- thd lets the 16 ns step limit hold the step (trtol 20, chgtol 1 pC), 285 to 197 timepoints a
+  code at tt.
+- The loop-gain benches take a true operating point from node hints in place of a 40 us transient
+  for every operating point (303 s to 47 s for eight runs).
+- Earlier, the static benches' node hints (a gain run at ss_cold from 210 s to 5 s) and the
+  stage's wider fingers (110 to 56 extracted devices).
+
+Within the fifth clean-clone run the longest ngspice runs took 194 s (thd) and 91 s (agc) of wall
+time with eight runs sharing the machine, so the thd run at the slow corners exceeds 3 minutes of
+wall time when the machine is shared; alone it takes 155 s of CPU, under the limit with 14% to
+spare. The agc
+run's cost is now set by its Newton iterations, about six a timepoint with the logic's events, and
+by the extracted stage, which adds a quarter to a run (44 s on the schematic against 60 s at tt).
