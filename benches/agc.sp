@@ -12,7 +12,7 @@ rref vref_src vref 100
 * bootstrapped gate drive below is the same wave, so the two share their edges. The wave is a
 * square made smooth (tanh of a sine, 1.5 ns from 10% to 90%), not a pulse: each corner of a pulse is
 * a breakpoint, after which ngspice cuts the step to a tenth and doubles it back, and the four
-* corners a period made two thirds of the run's timepoints (9048 in place of 3070 at tt,
+* corners a period made two thirds of the run's timepoints (3070 in place of 9048 at tt,
 * -44.75 dBm, same code, out_db 0.07 dB apart). The logic takes its clock from the buffer's output
 * through the bridge, so it steps on the analog edge, not on events of its own that ran ahead of
 * the analog time as d_osc's did ('XSPICE time is behind vtime', none in 30 runs at four corners).
