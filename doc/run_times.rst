@@ -34,6 +34,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 736 s
      - 4786 s (79.8 min)
      - clean clone of commit 2b935a0 (thd on its 40 codes), exit 0, SIGNOFF OPEN
+   * - the same, sixth run
+     - 684 s
+     - 4483 s (74.7 min)
+     - clean clone of commit 1b559d3 (documents changed only since 2b935a0), exit 0, SIGNOFF OPEN
+       gieva, SIGNOFF PASS gieva_coarse
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
