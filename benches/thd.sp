@@ -17,8 +17,8 @@ vadc adcg 0 1.9
 * high for the operating point. Newton needs the hints to find the point from zero.
 .include $ROOT/benches/include/channel_nodeset.inc
 * The 16 ns limit and the breakpoints hold the step, so trtol = 20 and chgtol = 1 pC keep the
-* truncation and charge tests from cutting it further: 197 timepoints a code in place of 285
-* at tt, the worst code within 0.02 dB.
+* truncation and charge tests from cutting it further (285 to 197 timepoints a code at tt in a
+* 2.5 us run, the worst code within 0.02 dB).
 .option method=gear reltol=1e-3 trtol=20 chgtol=1e-12
 .control
 op
@@ -54,13 +54,16 @@ foreach n 0 1 2 3 4
     alter @vinp[sin] = [ 0.6 $half_v 1e6 0 0 90 ]
     alter @vinn[sin] = [ 0.6 $minus_v 1e6 0 0 90 ]
 
-    * FAST holds the coupled nodes until the tone's first zero crossing, so every
-    * coupling cap starts at the tone's mean and no slow transient reaches the window.
-    * It rises only after time 0, so the operating point is found with FAST low, as for the ac.
-    alter @vfast[pwl] = [ 0 0 2n 0 3n $high 0.25u $high 0.251u 0 ]
-    * One period from 1.5 us reads the worst code within 0.05 dB of two periods with 8 ns
-    * steps at ss_cold. The 16 ns limit moves codes 12 dB below the worst by up to 2 dB.
-    tran 4n 2.5u 1.4u 16n
+    * The operating point is found with FAST high: the input mute and the FAST switches
+    * hold every coupled node at its bias, each coupling cap at rest. FAST falls at 2 ns with
+    * the tone at its peak, where a sine switched into a high-pass leaves no slow transient
+    * (the cap's steady voltage, -A cos(wt) / (w tau), is zero there); a release at a zero
+    * crossing leaves A / (w tau) decaying with tau, which read up to 1.6 dB of false THD.
+    alter @vfast[pwl] = [ 0 $high 2n $high 3n 0 ]
+    * One period from 0.3 us; scripts/thd_post.tcl fits the harmonics with a cubic background
+    * on these timepoints. Against a 4 ns, 4 us run read from 3 us, the codes n = 0 and 4,
+    * T = 0 and 7 read within 0.5 dB at ss_cold, ss_hot and ff_hot, higher in 11 of 12.
+    tran 4n 1.3u 0.25u 16n
     let vout = v(outp) - v(outn)
     wrdata thd_{$n}_{$t}.txt vout
     destroy

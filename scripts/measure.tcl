@@ -195,48 +195,59 @@ proc measure::interpolate {samples time} {
     error "time $time lies past the last sample"
 }
 
-# THD in dBc of a tone at frequency over periods whole periods from start,
-# harmonics 2 to 9, by DFT of a uniform resampling.
+# THD in dBc of a tone at frequency over periods whole periods from start, harmonics 2 to 9.
+# A least-squares fit on the simulator's own timepoints of the nine harmonics and a cubic
+# background: no resampling, so no interpolation error between timepoints, and a coupling
+# network still settling (a slow offset under the tone) is taken out, not read as distortion.
 proc measure::thd {samples frequency start periods} {
-    set first [lindex $samples 0 0]
-    set stop [expr {$start + $periods / double($frequency)}]
-    if {$start < $first || $stop > [lindex $samples end 0] + 1e-15} {
+    set length [expr {$periods / double($frequency)}]
+    set stop [expr {$start + $length}]
+    set edge [expr {1e-6 * $length}]
+    if {$start < [lindex $samples 0 0] - $edge || $stop > [lindex $samples end 0] + $edge} {
         error "samples do not cover $start to $stop s"
     }
-    set points [expr {128 * $periods}]
-    set step [expr {($stop - $start) / $points}]
-    set values {}
-    set window {}
+    set pi [expr {acos(-1)}]
+    # unknowns: background 1, u, u^2, u^3 (u from -1 to 1 over the window), then cos and sin
+    # of harmonics 1 to 9
+    set size [expr {4 + 2 * 9}]
+    for {set i 0} {$i < $size} {incr i} {
+        set vector($i) 0.0
+        for {set j 0} {$j < $size} {incr j} { set matrix($i,$j) 0.0 }
+    }
+    set count 0
     foreach sample $samples {
-        if {[lindex $sample 0] >= $start - 2 * $step && [lindex $sample 0] <= $stop + 2 * $step} {
-            lappend window $sample
+        lassign $sample time value
+        if {$time < $start - $edge || $time > $stop + $edge} continue
+        incr count
+        set x [expr {($time - $start) / $length}]
+        set u [expr {2.0 * $x - 1.0}]
+        set row [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}]]
+        for {set h 1} {$h <= 9} {incr h} {
+            set phase [expr {2.0 * $pi * $h * $frequency * ($time - $start)}]
+            lappend row [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [lindex $row $i]
+            set vector($i) [expr {$vector($i) + $ri * $value}]
+            for {set j $i} {$j < $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) + $ri * [lindex $row $j]}]
+            }
         }
     }
-    for {set i 0} {$i < $points} {incr i} {
-        lappend values [interpolate $window [expr {$start + $i * $step}]]
+    # nine harmonics need at least two points a period of the ninth, and then some
+    if {$count < 2 * $size} {
+        error "$count timepoints from $start to $stop s, too few for the fit"
     }
-    # whole periods start and end on the same value, so the line between the
-    # ends is drift (a coupling network still settling) and is taken out
-    set last [interpolate $window $stop]
-    set drift [expr {($last - [lindex $values 0]) / $points}]
-    set detrended {}
-    for {set i 0} {$i < $points} {incr i} {
-        lappend detrended [expr {[lindex $values $i] - $drift * $i}]
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $i} {incr j} { set matrix($i,$j) $matrix($j,$i) }
     }
-    set values $detrended
-
-    set pi [expr {acos(-1)}]
+    set coefficients [solve_linear matrix vector $size]
+    set fundamental 0.0
     set harmonic_power 0.0
     for {set h 1} {$h <= 9} {incr h} {
-        set bin [expr {$h * $periods}]
-        set re 0.0; set im 0.0
-        for {set i 0} {$i < $points} {incr i} {
-            set phase [expr {2.0 * $pi * $bin * $i / $points}]
-            set value [lindex $values $i]
-            set re [expr {$re + $value * cos($phase)}]
-            set im [expr {$im - $value * sin($phase)}]
-        }
-        set power [expr {$re * $re + $im * $im}]
+        set a [lindex $coefficients [expr {4 + 2 * ($h - 1)}]]
+        set b [lindex $coefficients [expr {5 + 2 * ($h - 1)}]]
+        set power [expr {$a * $a + $b * $b}]
         if {$h == 1} {
             set fundamental $power
         } else {
@@ -250,4 +261,46 @@ proc measure::thd {samples frequency start periods} {
         return -400.0
     }
     return [expr {10.0 * log10($harmonic_power / $fundamental)}]
+}
+
+# Solve the size x size system in the arrays named by matrix_name (i,j) and vector_name (i) by
+# Gaussian elimination with partial pivoting; a singular system is an error.
+proc measure::solve_linear {matrix_name vector_name size} {
+    upvar 1 $matrix_name m $vector_name v
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set scale [expr {max($scale, abs($m($i,$i)))}]
+    }
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
+            if {abs($m($i,$col)) > abs($m($pivot,$col))} { set pivot $i }
+        }
+        if {abs($m($pivot,$col)) <= 1e-12 * $scale} {
+            error "singular fit: the timepoints do not separate the harmonics"
+        }
+        if {$pivot != $col} {
+            for {set j 0} {$j < $size} {incr j} {
+                set keep $m($col,$j); set m($col,$j) $m($pivot,$j); set m($pivot,$j) $keep
+            }
+            set keep $v($col); set v($col) $v($pivot); set v($pivot) $keep
+        }
+        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$m($i,$col) / $m($col,$col)}]
+            if {$factor == 0.0} continue
+            for {set j $col} {$j < $size} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($col,$j)}]
+            }
+            set v($i) [expr {$v($i) - $factor * $v($col)}]
+        }
+    }
+    set x [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum $v($i)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $m($i,$j) * [lindex $x $j]}]
+        }
+        lset x $i [expr {$sum / $m($i,$i)}]
+    }
+    return $x
 }

@@ -18,11 +18,11 @@ for {set n 0} {$n <= 4} {incr n} {
     }
 }
 
-# tone 1 MHz; the deck writes the measured period from 1.5 us on
+# tone 1 MHz; the deck writes from 0.25 us, and the measured period starts at 0.3 us
 set worst -1e9
 foreach path $files {
     set samples [measure::read_table $path 2]
-    set value [measure::thd $samples 1e6 1.5e-6 1]
+    set value [measure::thd $samples 1e6 0.3e-6 1]
     if {$value > $worst} {
         set worst $value
         set worst_code [string map {thd_ "" .txt ""} [file tail $path]]

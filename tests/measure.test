@@ -132,4 +132,35 @@ test thd-uncovered "a window past the data fails" -body {
     measure::thd [tone steady 1e6 2e-6 2e-9] 1e6 1.5e-6 2
 } -returnCodes error -match glob -result "*do not cover*"
 
+# A tone with 1% third harmonic on uneven timepoints (10 and 22 ns in turn), with a 20 mV offset
+# that decays with 0.8 us under it, as a coupling network leaves it just after release.
+proc settling {harmonics} {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    set time 0.0
+    set toggle 0
+    while {$time <= 1.4e-6} {
+        set value [expr {0.02 * exp(-$time / 0.8e-6) + 0.2 * cos(2 * $pi * 1e6 * $time)}]
+        foreach {order ratio} $harmonics {
+            set value [expr {$value + 0.2 * $ratio * cos(2 * $pi * $order * 1e6 * $time + 0.3)}]
+        }
+        lappend samples [list $time $value]
+        set time [expr {$time + ($toggle ? 22e-9 : 10e-9)}]
+        set toggle [expr {!$toggle}]
+    }
+    return $samples
+}
+
+test thd-settling "a decaying offset under the tone on uneven timepoints is not distortion" -body {
+    format "%.2f" [measure::thd [settling {3 0.01}] 1e6 0.3e-6 1]
+} -result "-40.00"
+
+test thd-settling-second "the same with 0.1% second harmonic reads -60 dBc" -body {
+    format "%.1f" [measure::thd [settling {2 0.001}] 1e6 0.3e-6 1]
+} -result "-60.0"
+
+test thd-sparse "too few timepoints in the window fail" -body {
+    measure::thd [tone steady 1e6 2e-6 50e-9 0.0 {3 0.01}] 1e6 0.5e-6 1
+} -returnCodes error -match glob -result "*too few for the fit*"
+
 cleanupTests

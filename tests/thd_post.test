@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set post [file join $root scripts thd_post.tcl]
 
 # A folder of records as benches/thd.sp writes them: one thd_N_T.txt for each n and T, time and
-# value from 1.4 to 2.5 us, a 1 MHz tone of 0.2 V; harmonics is a dict of "n t" -> {order ratio}.
+# value from 0.25 to 1.35 us, a 1 MHz tone of 0.2 V; harmonics is a dict of "n t" -> {order ratio}.
 proc records {name harmonics {skip {}}} {
     set folder [file join $::root build tests thd_post $name]
     file delete -force $folder
@@ -18,7 +18,7 @@ proc records {name harmonics {skip {}}} {
         set extra [expr {[dict exists $harmonics "$n $t"] ? [dict get $harmonics "$n $t"] : {}}]
         set f [open [file join $folder thd_${n}_${t}.txt] w]
         for {set i 0} {$i <= 275} {incr i} {
-            set time [expr {1.4e-6 + $i * 4e-9}]
+            set time [expr {0.25e-6 + $i * 4e-9}]
             set value [expr {0.2 * cos(2 * $pi * 1e6 * $time)}]
             foreach {order ratio} $extra {
                 set value [expr {$value + 0.2 * $ratio * cos(2 * $pi * $order * 1e6 * $time)}]
