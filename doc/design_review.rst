@@ -63,9 +63,9 @@ name it and are listed in ``signoff/pending``.
    * - R7
      - The THD run of 40 codes and the whole CI exceed the CPU budget (155 to 185 CPU-min).
      - serious
-     - Tones start at their peak with FAST held to the first zero crossing, 1.5 us to settle, two
-       periods measured, ADC switch held in track, static codes through standard cells, mismatch
-       agc at one pin.
+     - Tones start at their peak as FAST falls, one period measured from 0.3 us by a fit of the
+       harmonics on the simulator's timepoints, ADC switch held in track, static codes through
+       standard cells, mismatch agc at one pin.
      - thd and agc timed at ss_cold (``doc/run_times.rst``); CI prints its wall time
    * - R8
      - At T = 0 the last coarse stage and the fine stage both carry 400 mVpp, and two -46 dBc
@@ -243,10 +243,11 @@ The first landing's clean-clone CI run and agc runs that saved the loop's state 
    * - G6
      - The leaf schematics were grids of devices with a label on every pin.
      - moderate
-     - gieva_coarse, gieva_cmbuf and gieva_mute are drawn as circuits. gieva_ota (two start-up
-       sinks added) and gieva_fbnet (snap switches resized) were changed and are still grids of
-       labelled devices; their redraw is open. The leaves that were not changed stay as they are.
-     - LVS of gieva_coarse against its schematic
+     - gieva_coarse, gieva_cmbuf, gieva_mute, gieva_ota (two start-up sinks added) and
+       gieva_fbnet (snap switches resized) are drawn as circuits. The leaves that were not changed
+       stay as they are.
+     - LVS of gieva_coarse against its schematic; the netlists of gieva_ota and gieva_fbnet, whose
+       device lines were compared, sorted, with those of the grids before the redraw
    * - G7
      - The mismatch rows run at tt only, while the coupling residue grows at the slow corners.
      - moderate
