@@ -183,17 +183,34 @@ agc and thd runs over 3 minutes at some corners (agc, thd)
    1 pC it takes 155 s at ss_hot, the worst code within 0.02 dB. KLU there made every operating
    point need gmin stepping and was left out.
 
+THD read the coupling networks settling (thd)
+   FAST and the input mute held every coupled node until the tone's first zero crossing. With the
+   input muted, each coupling capacitor was at rest when FAST fell, and a sine switched into a
+   high-pass at its zero crossing leaves an offset of A / (w tau) that decays with tau (1.6 us in a
+   coarse stage, 0.9 us in the fine stage). The output carried 24 mV of it in the first period
+   after release and still 3 mV at 1.5 us, which read as up to 1.6 dB of extra THD at the worst
+   code (-47.5 against -49.1 dBc at tt) and 10 dB or more at the quiet codes. Releasing 20 ns
+   earlier or later changed nothing, which pointed at the release point and not at its timing.
+   The tone now starts at its peak, where the switched-in sine leaves no slow transient, with FAST
+   falling at 2 ns, and the harmonics are fitted with a cubic background on the simulator's own
+   timepoints, so no interpolation error enters. One period from 0.3 us reads within 0.5 dB of a
+   4 us run with 4 ns steps at three corners, and a run of 40 codes takes 123 to 138 s of CPU in
+   place of 155 to 180 s.
+
 Loop-gain benches spent 40 us of transient on every operating point (loop_fine, loop_buf)
    Node hints from ``make nodeset``, renamed for the benches' own instance names, give a true
    operating point at every corner in about a second, with the same phase margins within 0.1 deg.
 
-Runs that stop on 'timestep too small' as FAST falls (agc, open)
-   Of the 64 runs of ``make sweep``, 3 stopped at a FAST release with the Sparse solver (tt at
-   -26.4 dBm, ss_cold at -45.0 and -4.7 dBm). Each of them ran through with KLU or with gmin at
-   10 pS, but a whole sweep with KLU stopped 2 other runs, and one with KLU and gmin at 10 pS
-   stopped 2 of the first 3 again. The step falls to 1e-20 s within one timepoint, and the cause
-   is not found. The deck keeps the Sparse solver, with which every run of the sign-off's six
-   levels at four corners completes.
+Runs that stop on 'timestep too small' (agc, open)
+   Of the 64 runs of ``make sweep``, 3 stopped with the step at 1.25e-20 s (tt at -26.4 dBm, ss_cold
+   at -45.0 and -4.7 dBm). Neither a looser truncation test nor more Newton iterations helped the
+   tt run, and no node was named, so the step was not cut for accuracy. When an analog step ends
+   more than the logic's output delay (100 ps) after an output, d_cosim cuts the step back with a
+   temporary breakpoint, and one just after the last accepted point would give this stop. A 12 ns
+   delay, above the 10 ns step limit, takes that path away, and the three runs finished, but a
+   whole sweep then stopped three others (tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm). KLU,
+   and KLU with gmin at 10 pS, had done the same. The cause is not found. The deck keeps 100 ps and
+   Sparse, with which every run of the sign-off's six levels at four corners completes.
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
