@@ -51,4 +51,8 @@ Every level that gave figures locked within ±2 dB and within 16 us: the worst l
 -4.7 dBm), so they are listed as misses. Each of the three ran through alone with the KLU solver,
 at code 12, 14 and 2, locked at -0.73, +0.11 and -0.01 dB in 12.5, 5.0 and 10.0 us, but whole
 sweeps with KLU stopped other runs, so the deck keeps the Sparse solver and the fault stays open
-(``agc_timestep`` in ``signoff/pending``).
+(``agc_timestep`` in ``signoff/pending``). A later sweep with the logic's outputs 12 ns after the
+clock in place of 100 ps (commit f82f973, not kept) finished those three and stopped three others
+(tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm); its other 61 levels locked within ±2 dB and
+16 us, the worst at +1.23 dB (ss_cold, -69.8 dBm), the longest settle 15.0 us (ss_cold,
+-60.5 dBm).
