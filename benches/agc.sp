@@ -82,9 +82,12 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 * keeps the charge test from cutting it further. Against the
 * default tolerances it took 68 s of CPU for a 21 us run in place of 299 s for 23 us (tt,
 * -44.75 dBm), with the same code and out_db 0.012 dB apart.
-* A few runs stop on 'timestep too small' as FAST falls: 3 of the 64 sweep runs with these options,
-* 2 others with KLU and 2 with KLU and gmin at 10 pS. The cause is not found (signoff/pending).
-.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12
+* A few runs stop on 'timestep too small' with the step at 1.25e-20 s, about 3 in 64 sweep levels
+* with either solver, and which ones follows the numerics: a reordered but equal netlist moved a
+* stop onto the ss_hot, -3 dBm run of the sign-off. With KLU every run of the sign-off completes
+* on this tree, and it ran about 10% faster in three runs. The cause is not found
+* (signoff/pending).
+.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12 klu
 .control
 save v(outp) v(outn) v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(vdd)
 + v(fast) v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b)

@@ -209,8 +209,11 @@ Runs that stop on 'timestep too small' (agc, open)
    temporary breakpoint, and one just after the last accepted point would give this stop. A 12 ns
    delay, above the 10 ns step limit, takes that path away, and the three runs finished, but a
    whole sweep then stopped three others (tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm). KLU,
-   and KLU with gmin at 10 pS, had done the same. The cause is not found. The deck keeps 100 ps and
-   Sparse, with which every run of the sign-off's six levels at four corners completes.
+   and KLU with gmin at 10 pS, had done the same. The cause is not found. Which runs stop follows
+   the numerics, not the circuit: redrawing gieva_ota and gieva_fbnet changed only the order of
+   their device lines, and the sign-off's ss_hot run at -3 dBm then stopped at 4.131 us. The deck
+   keeps 100 ps and now takes KLU, with which all 30 agc runs of the sign-off complete on this tree
+   (about 10% faster than Sparse).
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
