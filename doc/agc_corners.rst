@@ -42,16 +42,17 @@ Input-level sweep
 
 ``make sweep`` runs the agc bench at tt and ss_cold at 32 levels from -97.7 to -2.3 dBm, none of
 them on the six levels of the function rows, and writes ``doc/sweep.rst``. The table committed
-now comes from one run of that target on the tree of this sign-off (gieva_coarse extracted, every
-other leaf on its schematic, 80 CPU-minutes on 6 workers).
+now comes from one run of that target on commit 90e749b, with the Sparse solver (gieva_coarse
+extracted, every other leaf on its schematic, 80 CPU-minutes on 6 workers). The deck has since
+moved to KLU, and the sweep has not been run again with it.
 
 Every level that gave figures locked within ±2 dB and within 16 us: the worst level was -1.82 dB
 (ss_cold, -79.1 dBm) and the longest settle 10.5 us (tt, -45.0 dBm). Three runs stopped with
 'Timestep too small' as FAST fell and left no figures (tt at -26.4 dBm, ss_cold at -45.0 and
 -4.7 dBm), so they are listed as misses. Each of the three ran through alone with the KLU solver,
 at code 12, 14 and 2, locked at -0.73, +0.11 and -0.01 dB in 12.5, 5.0 and 10.0 us, but whole
-sweeps with KLU stopped other runs, so the deck keeps the Sparse solver and the fault stays open
-(``agc_timestep`` in ``signoff/pending``). A later sweep with the logic's outputs 12 ns after the
+sweeps with KLU stopped other runs, and the fault stays open (``agc_timestep`` in
+``signoff/pending``). A later sweep with the logic's outputs 12 ns after the
 clock in place of 100 ps (commit f82f973, not kept) finished those three and stopped three others
 (tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm); its other 61 levels locked within ±2 dB and
 16 us, the worst at +1.23 dB (ss_cold, -69.8 dBm), the longest settle 15.0 us (ss_cold,

@@ -39,6 +39,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 4483 s (74.7 min)
      - clean clone of commit 1b559d3 (documents changed only since 2b935a0), exit 0, SIGNOFF OPEN
        gieva, SIGNOFF PASS gieva_coarse
+   * - the same, seventh run
+     - 624 s
+     - 3812 s (63.5 min)
+     - clean clone of commit 208ba4b (thd released at the tone's peak and read by a harmonic fit,
+       1.3 us a code; agc on KLU), exit 0, SIGNOFF OPEN gieva, SIGNOFF PASS gieva_coarse
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
@@ -52,7 +57,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
    * - ``signoff sim signoff/gieva.toml thd --corner ss_hot --samples 0``
      - 155 s
      - 155 s
-     - the slowest thd run, 40 codes, extracted gieva_coarse, alone
+     - the slowest thd run, 40 codes of 2.5 us, extracted gieva_coarse, alone
+   * - ``signoff sim signoff/gieva.toml thd --corner tt,ss_cold,ss_hot,ff_hot --samples 0``
+     - 133 s
+     - 491 s
+     - four runs side by side, 40 codes of 1.3 us each (commit f82f973)
    * - ``signoff sim signoff/gieva.toml loop_fine --corner ss_cold,tt,ss_hot,ff_hot``
      - 
      - 30 s
@@ -62,7 +71,7 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The fourth and fifth runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
+The fourth to seventh runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
 the same tree, showed that it needed a large cut. Most of it went to the 30 agc runs and the ten
 thd runs. Four changes brought the whole run under the budget:
 
@@ -77,8 +86,10 @@ thd runs. Four changes brought the whole run under the budget:
   stage's wider fingers (110 to 56 extracted devices).
 
 Within the fifth clean-clone run the longest ngspice runs took 194 s (thd) and 91 s (agc) of wall
-time with eight runs sharing the machine, so the thd run at the slow corners exceeds 3 minutes of
-wall time when the machine is shared; alone it takes 155 s of CPU, under the limit with 14% to
-spare. The agc
+time with eight runs sharing the machine, so the thd run at the slow corners then exceeded 3 minutes
+of wall time when the machine was shared. The thd bench now releases the tone at its peak and fits
+the harmonics on the simulator's timepoints, so one period from 0.3 us serves (``doc/failures.rst``),
+and within the seventh clean-clone run the longest run took 134 s of wall time (thd, ss_hot) with
+eight runs sharing the machine. The agc
 run's cost is now set by its Newton iterations, about six a timepoint with the logic's events, and
 by the extracted stage, which adds a quarter to a run (44 s on the schematic against 60 s at tt).

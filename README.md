@@ -39,7 +39,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit 2b935a0. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit 208ba4b. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `signoff/pending`.
 
@@ -48,7 +48,7 @@ table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `sign
 | gain range over 40 codes | gain | 69.23 dB | 66.08 dB, ss_hot | at least 66 dB |
 | largest deviation from the fitted line | gain | 0.13 dB | 0.34 dB, ss_hot | at most 1 dB |
 | -3 dB bandwidth at maximum gain | bw | 10.0 MHz | 7.7 MHz, ss_cold | at least 4 MHz |
-| worst THD at 400 mVpp out, 40 codes | thd | -47.5 dBc | -43.2 dBc, ff_hot | below -40 dBc |
+| worst THD at 400 mVpp out, 40 codes | thd | -49.2 dBc | -43.8 dBc, ss_hot | below -40 dBc |
 | locked level against 400 mVpp, six input levels | agc | -1.37 to +1.16 dB | -1.65 dB, ss_hot, -44.75 dBm | within ±2 dB |
 | lock time, six input levels | agc | 8.0 us | 9.0 us, ss_cold, -3 dBm | at most 16 us |
 | supply power at maximum gain | power | 0.89 mW | | at most 1.2 mW (tt) |
@@ -60,10 +60,10 @@ table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `sign
 | input noise at 2 MHz, estimated from .noise | noise | 20.0 nV/rtHz | 23.5 nV/rtHz, ss_hot | 15 nV/rtHz (stretch) |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
-with a worst locked level of -1.79 dB and a worst THD of -47.1 dBc. The search logic's scenario
+with a worst locked level of -1.78 dB and a worst THD of -48.6 dBc. The search logic's scenario
 bench, strong-then-weak relock among them, has no failed check (relock 11.64 us). gieva_coarse
 alone passes DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`,
-SIGNOFF PASS). The whole `.ci/run` took 736 s on 8 cores and 79.8 CPU-minutes, and ended SIGNOFF
+SIGNOFF PASS). The whole `.ci/run` took 624 s on 8 cores and 63.5 CPU-minutes, and ended SIGNOFF
 OPEN with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
 [doc/sweep.rst](doc/sweep.rst): 61 of 64 levels locked within ±2 dB and 16 us, and 3 runs stopped
 on a simulator error that is still open.
