@@ -19,6 +19,7 @@ vadc adcg 0 1.9
 .control
 ac dec 40 1e4 1e8
 let gain = db(v(outp) - v(outn))
+wrdata bw_response.txt gain
 meas ac gain_db find gain at=2e6
 let edge = gain_db - 3
 meas ac f3db when gain=edge fall=last

@@ -6,7 +6,8 @@ from the 1.2 V sg13_lv devices alone. Four coarse sub-stages of 14 or 0 dB and a
 the RF front end's gain (30, 14 or -2 dB) within 16 us of enable, so the radio can sleep between
 packets. The technique follows "A fully integrated feedback AGC loop for ZigBee (IEEE 802.15.4) RF
 transceiver applications" (Li et al., Microelectronics Journal, 2014), Section 2, moved from 1.8 V
-0.18 um CMOS to 1.2 V. The changes that move needed are described in [doc/design.rst](doc/design.rst).
+0.18 um CMOS to 1.2 V. The changes that move needed are described in [doc/design.rst](doc/design.rst),
+and the datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             S[1]      S[2]      S[3]      S[4]        T[2:0]
@@ -91,7 +92,11 @@ Other targets:
 | `make layout` | gieva_coarse from `layout/gieva_coarse.tcl` into `build/layout` |
 | `make picture` | the layout again, and its picture `doc/gieva_coarse_layout.png` |
 | `make nodeset` | the static benches' node hints from the channel's operating point at ss_cold; run it after any schematic change |
+| `make sim BENCH=agc CORNER=ss_cold` | one bench at one corner while designing (default gain at tt) |
 | `make sweep` | the agc bench at tt and ss_cold over 32 input levels off the function rows' grid, table in `doc/sweep.rst` (about 80 CPU-minutes) |
+| `make dynamic-range` | the model bench at the four corners, then the model with each corner's parameters, the RF front end and the search logic from -105 to +5 dBm in 0.25 dB steps, table in `doc/dynamic_range.rst` |
+| `make plots` | the datasheet's plots in `doc/` from the last sign-off in `build/signoff/gieva` and the last dynamic-range sweep (needs gnuplot) |
+| `make schematic` | gieva_coarse's schematic as xschem exports it, `doc/gieva_coarse_schematic.svg` |
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
 configuration in `signoff/`.
@@ -103,8 +108,9 @@ configuration in `signoff/`.
 | `xschem/` | leaf schematics |
 | `spice/` | parents, with no devices of their own |
 | `rtl/` | search logic and its d_cosim wrapper |
-| `benches/` | signoff's decks; `benches/blocks/` holds the block benches |
+| `model/` | real-number model of the channel and its two Icarus benches (gain at every code, dynamic-range sweep) |
+| `benches/` | signoff's decks; `benches/blocks/` holds the block benches, `benches/model/` the model bench's block runs |
 | `scripts/` | measurements in Tcl, tested by `tests/` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `layout/` | the Magic Tcl of gieva_coarse and the script that finishes its GDS and draws it |
-| `doc/` | design notes, review table, failures, crossings, the loop at the corners, the sweep, run times |
+| `doc/` | datasheet, design notes, review table, failures, crossings, the loop at the corners, the sweeps, run times |
