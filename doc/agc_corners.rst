@@ -57,3 +57,24 @@ clock in place of 100 ps (commit f82f973, not kept) finished those three and sto
 (tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm); its other 61 levels locked within ±2 dB and
 16 us, the worst at +1.23 dB (ss_cold, -69.8 dBm), the longest settle 15.0 us (ss_cold,
 -60.5 dBm).
+
+The model's sweep against the transistors
+-----------------------------------------
+
+``make dynamic-range`` runs the model bench at the four corners and then the real-number model
+with each corner's parameters, the RF front end and the search logic from -105 to +5 dBm in
+0.25 dB steps (``doc/dynamic_range.rst``, made on the tree of commit 383e501 with the crest-following
+detector described in ``doc/failures.rst``). Inside the gain range every level locks within
+±2 dB and 16 us at tt and ff_hot. At ss_cold 3 levels and at ss_hot 15 levels lock between
+-2.01 and -2.16 dB. At ss_hot a coarse stage gives 13.0 dB against 14 dB for seven fine steps, so
+the step from code 7n + 7 to the next stage falls short, and levels that meet it hold just below
+the band (review row R2). The transistor sweep has not been run at ss_hot. The last lock comes at
+13.6 us (ss_hot, -8 dBm). At -101 dBm and below at ss_hot, and -104 dBm and below at ff_hot, the
+highest gain is not enough, and from 0 dBm (tt), +1.25 dBm (ss_cold, ss_hot) or +2.5 dBm (ff_hot)
+up the lowest gain is too much; those levels are counted apart.
+
+Against the transistor sweep at tt and ss_cold (``doc/sweep.rst``, the nearest model level within
+0.05 dB), 40 of the 61 levels with figures take the same code and R in both, and their locked
+levels differ by 0.13 dB on average and 0.40 dB at most (tt, -2.3 dBm, where the front end
+compresses). The other 21 settle one code apart, 18 of them one code lower in the model: those
+levels sit near a tap, where the model's detector reads slightly higher than the transistors'.

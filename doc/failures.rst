@@ -254,3 +254,17 @@ Outputs unknown until the first clock in Icarus
 
 ``$isunknown`` of a concatenation returned 1 in Icarus 13 with every bit known
    The reset test uses the reduction ``^{...} === 1'bx`` instead.
+
+Model
+-----
+
+The model locked 1 to 2.6 dB high at every corner (dynamic-range sweep)
+   Its first detector charged the hold toward the instantaneous tone only while the tone stood
+   above the hold, with the time constant taken from the detector's 90% rise (86 ns at tt). On a
+   2 MHz tone that leaves the crest above the hold for only part of each period, so the model's
+   hold reached 90% in about 1 us where the transistors' took 197 ns, and every window read low.
+   The hold now charges toward the crest seen since reset, which droops with the measured droop,
+   and at the six levels of the function rows at tt the model picks the transistors' code at four
+   (-79.5, -62.25, -44.75 and -3 dBm) and locks within 0.1 dB of them at the first three and
+   0.37 dB at -3 dBm, where the front end compresses; at -97 and -26.5 dBm it settles one code
+   lower (``make dynamic-range`` tb at tt against the clean-clone sign-off of 208ba4b).

@@ -44,15 +44,33 @@ proc range::misses {row} {
     return $reasons
 }
 
-# worst level (largest magnitude), latest lock and the misses of one corner
+# A level beyond the gain range: at the lowest gain (code 0, R 0) still high, or at the highest
+# (code 35, R 2) still low
+proc range::beyond {row} {
+    lassign $row pin code r lock level lock_us
+    if {$code == 0 && $r == 0 && ($level > 0 || !$lock)} { return "lowest gain" }
+    if {$code == 35 && $r == 2 && ($level < 0 || !$lock)} { return "highest gain" }
+    return ""
+}
+
+# Worst level (largest magnitude) and latest lock of the levels inside the gain range, the misses
+# inside it, and the misses beyond it, of one corner
 proc range::summary {rows} {
     set worst_level 0.0
     set worst_level_pin {}
     set latest -1.0
     set latest_pin {}
     set missed {}
+    set beyond {}
     foreach row $rows {
         lassign $row pin code r lock level lock_us
+        set end [beyond $row]
+        if {$end ne ""} {
+            if {[llength [misses $row]] > 0} {
+                lappend beyond [list $pin $end]
+            }
+            continue
+        }
         if {$worst_level_pin eq "" || abs($level) > abs($worst_level)} {
             set worst_level $level
             set worst_level_pin $pin
@@ -67,7 +85,7 @@ proc range::summary {rows} {
         }
     }
     return [dict create levels [llength $rows] worst_level $worst_level worst_level_pin $worst_level_pin \
-        latest $latest latest_pin $latest_pin missed $missed]
+        latest $latest latest_pin $latest_pin missed $missed beyond $beyond]
 }
 
 # doc/dynamic_range.rst from the folder of the sweep, one subfolder a corner
@@ -81,7 +99,9 @@ proc range::write_table {folder corners path} {
     lappend lines "The real-number model with each corner's parameters from the model bench's block runs, the RF"
     lappend lines "front end at R = 2, 1 and 0 and the search logic, from -105 to +5 dBm in 0.25 dB steps. A level"
     lappend lines "misses when it is not locked, when its locked level is outside ±2 dB of 400 mVpp or when LOCK"
-    lappend lines "last rises later than 16 us after enable."
+    lappend lines "last rises later than 16 us after enable. Levels beyond the gain range, still high at the"
+    lappend lines "lowest gain or still low at the highest, are counted apart; the worst level and the latest"
+    lappend lines "lock are those of the levels inside the range."
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -89,6 +109,7 @@ proc range::write_table {folder corners path} {
     lappend lines "   * - Corner"
     lappend lines "     - Levels"
     lappend lines "     - Misses"
+    lappend lines "     - Beyond the range"
     lappend lines "     - Worst level"
     lappend lines "     - Latest lock"
     set all_missed {}
@@ -97,6 +118,12 @@ proc range::write_table {folder corners path} {
         lappend lines "   * - $corner"
         lappend lines "     - [dict get $summary levels]"
         lappend lines "     - [llength [dict get $summary missed]]"
+        set ends [dict get $summary beyond]
+        if {[llength $ends] == 0} {
+            lappend lines "     - none"
+        } else {
+            lappend lines [format "     - %d (%.2f to %.2f dBm)" [llength $ends] [lindex $ends 0 0] [lindex $ends end 0]]
+        }
         lappend lines [format "     - %+.2f dB at %.2f dBm" [dict get $summary worst_level] [dict get $summary worst_level_pin]]
         lappend lines [format "     - %.1f us at %.2f dBm" [dict get $summary latest] [dict get $summary latest_pin]]
         foreach miss [dict get $summary missed] {
@@ -105,9 +132,9 @@ proc range::write_table {folder corners path} {
     }
     lappend lines ""
     if {[llength $all_missed] == 0} {
-        lappend lines "No level missed."
+        lappend lines "No level inside the gain range missed."
     } else {
-        lappend lines "Misses:"
+        lappend lines "Misses inside the gain range:"
         lappend lines ""
         lappend lines {*}$all_missed
     }
@@ -122,8 +149,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     range::write_table $folder $corners $path
     foreach corner $corners {
         set summary [range::summary [range::read_runs [file join $folder $corner dynamic_range.txt]]]
-        puts [format "%s: %d levels, %d misses, worst level %+.2f dB at %.2f dBm, latest lock %.1f us at %.2f dBm" \
-            $corner [dict get $summary levels] [llength [dict get $summary missed]] \
+        puts [format "%s: %d levels, %d misses, %d beyond the range, worst level %+.2f dB at %.2f dBm, latest lock %.1f us at %.2f dBm" \
+            $corner [dict get $summary levels] [llength [dict get $summary missed]] [llength [dict get $summary beyond]] \
             [dict get $summary worst_level] [dict get $summary worst_level_pin] \
             [dict get $summary latest] [dict get $summary latest_pin]]
     }

@@ -30,6 +30,11 @@ test misses "unlocked, outside +-2 dB and late each count" -body {
     dict get $summary missed
 } -result {{-60 {not locked}} {-40 {level +2.50 dB}} {-20 {locked at 17.0 us}}}
 
+test beyond "levels still high at the lowest gain or low at the highest are counted apart" -body {
+    set summary [range::summary {{-105 35 2 0 -3.2 0.0} {-60 14 2 1 -0.4 6.0} {3 0 0 0 2.6 0.0} {-1 0 0 1 0.1 10.0}}]
+    list [dict get $summary beyond] [dict get $summary missed] [dict get $summary worst_level]
+} -result {{{-105 {highest gain}} {3 {lowest gain}}} {} -0.4}
+
 test garbled "a line that is not six numbers fails" -body {
     range::read_runs [runs_file garbled.txt "-90 30 2 1 -1.9 6.0\n-89 x 2 1 0.1 5.0\n"]
 } -returnCodes error -match glob -result {*:2: not a number: 'x'*}
