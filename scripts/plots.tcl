@@ -26,7 +26,7 @@ proc write_data {name rows} {
 proc draw {name script} {
     set path [file join $::work $name.gp]
     set handle [open $path w]
-    puts $handle "set terminal pngcairo size 640,400 font 'sans,10'"
+    puts $handle "set terminal pngcairo size 640,400 font 'sans,10' noenhanced"
     puts $handle "set output '[file join $::out $name.png]'"
     puts $handle "set grid"
     puts $handle $script
@@ -98,15 +98,15 @@ foreach row [measure::read_table [required [file join $folder agc_loop.txt]] 40]
 set code [write_data lock_code $rows]
 draw plot_lock "set xlabel 'time (us)'\nset ylabel 'output, differential (V)'\nset y2label 'code k'\nset ytics nomirror\nset y2tics\nset key top right\nplot '$output' using 1:2 with lines lw 0.5 title 'output', '$code' using 1:2 axes x1y2 with steps lw 2 title 'code'"
 
-# dynamic-range sweep of the model: locked level and code against input
+# dynamic-range sweep of the model: locked level, and code with R, against input
 set lines {}
 set codes {}
 foreach corner $corners {
     set rows [measure::read_table [required [file join $range $corner dynamic_range.txt]] 6]
     set data [write_data range_$corner $rows]
-    lappend lines "'$data' using 1:5 with lines title '$corner'"
-    lappend codes "'$data' using 1:(\$2 + 36 * \$3) axes x1y2 with steps lw 0.5 notitle"
+    lappend lines "'$data' using 1:5 with points pt 7 ps 0.3 title '$corner'"
+    lappend codes "'$data' using 1:(\$2 + 36 * \$3) with steps title '$corner'"
 }
-draw plot_dynamic_range "set xlabel 'input (dBm)'\nset ylabel 'locked level against 400 mVpp (dB)'\nset yrange \[-3:3\]\nset y2label 'code + 36 R'\nset ytics nomirror\nset y2tics\nset key bottom left\nplot [join $lines {, }], [join $codes {, }]"
+draw plot_dynamic_range "set terminal pngcairo size 640,560 font 'sans,10' noenhanced\nset output '[file join $out plot_dynamic_range.png]'\nset multiplot layout 2,1\nset ylabel 'locked level (dB)'\nset yrange \[-4:4\]\nset key bottom left\nplot [join $lines {, }]\nset xlabel 'input at the antenna (dBm)'\nset ylabel 'code + 36 R'\nset yrange \[0:110\]\nset key top right\nplot [join $codes {, }]\nunset multiplot"
 
 puts "plots in $out"
