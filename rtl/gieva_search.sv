@@ -194,6 +194,13 @@ module gieva_search (
         if (quiet) begin
           pending <= 1'b0;
           if (held_once) lock <= 1'b1;
+          // A window in the band ends any history of reversals: the guard serves only a band that
+          // falls between two codes, where no window reads in the band.
+          if (level == HOLD) begin
+            fell    <= 1'b0;
+            retried <= 1'b0;
+            guard   <= 1'b0;
+          end
         end else if (lock && level != OVERLOAD && !pending) begin
           // locked: a single window outside the band only arms the move
           pending <= 1'b1;
