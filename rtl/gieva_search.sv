@@ -194,10 +194,11 @@ module gieva_search (
         if (quiet) begin
           pending <= 1'b0;
           if (held_once) lock <= 1'b1;
-          // A window in the band ends any history of reversals: the guard serves only a band that
-          // falls between two codes, where no window reads in the band.
-          if (level == HOLD) begin
-            fell    <= 1'b0;
+          // Two windows in a row in the band end any history of reversals: the guard serves only a
+          // band that falls between two codes, where no window reads in the band. A settling window
+          // alone must not clear it, and fell stays set, so the next rise counts as a retry.
+          if (level == HOLD && held_once) begin
+            fell    <= 1'b1;
             retried <= 1'b0;
             guard   <= 1'b0;
           end
