@@ -107,7 +107,10 @@ Search logic
 ``rtl/gieva_search.sv`` holds the move table, the reversal rule and the rule that a locked loop
 moves only after two windows outside the hold band. A one-code rise that undoes a one-code fall
 is taken once, to read that code again. If it reads high a second time the band falls between the
-two codes and the lower one is held. An overload is acted on as soon as the synchroniser holds a
+two codes and the lower one is held. Two windows in a row in the band end that history, so a
+locked code whose level later falls below the band can rise again; one window in the band is not
+enough, because a window that reads while the output settles would then start a hunt between the
+two codes (``doc/design_review.rst``, R4 to R6). An overload is acted on as soon as the synchroniser holds a
 reading taken after PKRST, without waiting for the end of the window. A reading below -14 dB
 raises R first while R is below 2, because a 16 dB RF step from there lands below +2 dB and cannot
 overload the channel. Only then does the coarse code climb 14 dB a window. A weak packet that

@@ -378,7 +378,7 @@ from enable. Searches from enable were the same as before the change at every sp
      - None in the move table, because the spread causes it. The level stays within the ±2 dB of
        the function rows. The built channel's boundary steps are measured by the gain bench at
        every corner, and its locked levels by the agc runs and the sweep.
-     - ``gain`` at every corner; the logic bench around the model (pending)
+     - ``gain`` at every corner; the logic bench around the model (``logic``)
    * - R3
      - A strong packet that arrives during a climb through silence now meets R = 2 with a low code
        and reads overload for three windows (2.69 us) where the old plan read two (0.75 us), and
@@ -387,4 +387,50 @@ from enable. Searches from enable were the same as before the change at every sp
      - None. Both plans overload for several windows when a strong packet meets high gain, and the
        relock stays inside 16 us.
      - ``tests/logic/search_relock_tb.sv``
+
+Review of the guard's clearing
+------------------------------
+
+The logic bench around the model found a code held with LOCK high outside the band: steps of
++1.85, -1.85 and +2.15 dB while locked had set the reversal guard, and after a further -2.15 dB
+every window read low and the rise stayed blocked. The first fix cleared the guard on any window
+in the band. A reviewer given only the specification, the plan and the change worked cases through
+it with Icarus benches of its own around an ideal channel and reported the faults below. The
+logic now clears the guard only on a second window in a row in the band, and leaves ``fell`` set,
+so the next rise counts as a retry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4
+     - With the first window after every S step reading 0.66 dB high (the settling read in the
+       ss_cold agc run at -26.5 dBm), at -61.3 dBm code 14 reads high, code 13 reads in the band
+       once and clears the guard, then reads low, and the search hunts between the two for ever
+       without LOCK.
+     - serious
+     - Only a second window in a row in the band clears the guard, and ``fell`` stays set. The
+       reviewer's bench then passed the case, with the bench's own case fixed as well.
+     - the reviewer's Icarus bench (not committed); ``logic`` (3427 checks) and the two logic
+       benches of ``tests/logic`` pass with the fix
+   * - R5
+     - Locked on the lower of two codes across a 3.2 dB gap, a 0.5 dB rise for 3 us cleared the
+       guard and cost four gain steps and the LOCK.
+     - moderate
+     - With the R4 fix two steps remain, the least the comparators allow, because they cannot tell
+       this case from a real -2.15 dB step.
+     - the reviewer's Icarus bench (not committed)
+   * - R6
+     - A guard armed in a real gap (a boundary step of 2.85 dB is within the coarse and fine
+       tolerances) holds code 13 with LOCK high while the input drifts down at 0.1 dB/us, from
+       -2.1 dB to the -6 dB tap, although code 14 would read in the band.
+     - moderate
+     - None yet: a time limit on the guard would serve. Listed as ``guard_drift`` in
+       ``signoff/pending``.
+     - none in CI; the reviewer's Icarus bench shows it
 
