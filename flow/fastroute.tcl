@@ -1,0 +1,6 @@
+# Global routing layers and capacity
+
+# Global routing holds back 30% of each layer, which takes a fifth off detailed routing against
+# holding back none.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,8 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design gieva_search
+create_clock -name clk -period 62.5000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.1000
