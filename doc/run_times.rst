@@ -44,6 +44,12 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 3812 s (63.5 min)
      - clean clone of commit 208ba4b (thd released at the tone's peak and read by a harmonic fit,
        1.3 us a code; agc on KLU), exit 0, SIGNOFF OPEN gieva, SIGNOFF PASS gieva_coarse
+   * - the same, eighth run
+     - 757 s
+     - 4810 s (80.2 min)
+     - clean clone of commit f87a0c2 (model, logic, reset and flow benches and two faults added),
+       exit 0, SIGNOFF PASS gieva and gieva_coarse; longest run 145 s (thd, a mismatch sample),
+       model 49 to 76 s, logic 48 s, flow 87 s
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
@@ -71,7 +77,7 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The fourth to seventh runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
+The fourth to eighth runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
 the same tree, showed that it needed a large cut. Most of it went to the 30 agc runs and the ten
 thd runs. Four changes brought the whole run under the budget:
 

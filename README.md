@@ -40,9 +40,11 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit 208ba4b. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit f87a0c2. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
-table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `signoff/pending`.
+table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
+of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
+simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 
 | Figure | Bench | tt | Worst corner | Row |
 |---|---|---|---|---|
@@ -59,20 +61,26 @@ table to `build/signoff/gieva/spec/table.md`. Rows that miss are listed in `sign
 | common-mode buffer margin | loop_buf | 91.6° | 91.6°, tt | at least 50° |
 | bias, VCM and coupled nodes within 2% | startup | 1.52 us | 1.52 us, every corner | at most 2 us |
 | input noise at 2 MHz, estimated from .noise | noise | 20.0 nV/rtHz | 23.5 nV/rtHz, ss_hot | 15 nV/rtHz (stretch) |
+| model gain against the transistors, worst code | model | 0.11 dB | 0.13 dB, ss_hot | at most 0.5 dB |
+| logic bench around the model: failed checks of 3427 | logic | 0 | | 0 |
+| reset test: unknown outputs | reset | 0 | | 0 |
+| OpenROAD flow: violations; worst setup and hold slack, 5% derate | flow | 0; 4.716 ns; 0.119 ns | slow and fast Liberty | 0; at least 0 ns |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
 with a worst locked level of -1.78 dB and a worst THD of -48.6 dBc. The search logic's scenario
 bench, strong-then-weak relock among them, has no failed check (relock 11.64 us). gieva_coarse
 alone passes DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`,
-SIGNOFF PASS). The whole `.ci/run` took 624 s on 8 cores and 63.5 CPU-minutes, and ended SIGNOFF
-OPEN with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
+SIGNOFF PASS). The whole `.ci/run` took 757 s on 8 cores and 80.2 CPU-minutes, and ended SIGNOFF
+PASS for both configurations with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
 [doc/sweep.rst](doc/sweep.rst): 61 of 64 levels locked within ±2 dB and 16 us, and 3 runs stopped
-on a simulator error that is still open.
+on a simulator error that is still open. The model's dynamic-range sweep from -105 to +5 dBm is in
+[doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Use
 
 The project needs these tools on the path: signoff, xschem, ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, Tcl 8.6 and make, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, Tcl 8.6 and make, the IHP SG13G2 kit
+under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`; `make plots` also needs gnuplot. `signoff` is the
 project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off:
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
