@@ -63,8 +63,9 @@ The model's sweep against the transistors
 
 ``make dynamic-range`` runs the model bench at the four corners and then the real-number model
 with each corner's parameters, the RF front end and the search logic from -105 to +5 dBm in
-0.25 dB steps (``doc/dynamic_range.rst``, made on the tree of commit 383e501 with the crest-following
-detector described in ``doc/failures.rst``). Inside the gain range every level locks within
+0.25 dB steps (``doc/dynamic_range.rst``, made on the tree of commit 830fcdf, with the crest-following
+detector described in ``doc/failures.rst`` and the search logic after review R4; a run on 383e501,
+before the logic changes, gave the same summary). Inside the gain range every level locks within
 ±2 dB and 16 us at tt and ff_hot. At ss_cold 3 levels and at ss_hot 15 levels lock between
 -2.01 and -2.16 dB. At ss_hot a coarse stage gives 13.0 dB against 14 dB for seven fine steps, so
 the step from code 7n + 7 to the next stage falls short, and levels that meet it hold just below

@@ -211,7 +211,7 @@ Main curves
 -----------
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the runs of the sign-off named
-above and from the model's dynamic-range sweep on commit 383e501 (``make dynamic-range``,
+above and from the model's dynamic-range sweep on commit 830fcdf (``make dynamic-range``,
 ``doc/dynamic_range.rst``). The model's curves are the model's; every other curve is of the
 transistors with gieva_coarse extracted.
 

@@ -137,7 +137,8 @@ module gieva_model #(
   logic [2:0] t_word;
   logic       powered;
 
-  initial begin
+  // every state at rest, at time 0 and in power-down
+  task automatic clear_states;
     for (i = 0; i <= 4; i = i + 1) begin
       coupling[i]  = 0.0;
       stage_out[i] = 0.0;
@@ -148,7 +149,9 @@ module gieva_model #(
     peak_n = 0.0;
     crest_p = 0.0;
     crest_n = 0.0;
-  end
+  endtask
+
+  initial clear_states();
 
   assign s_word  = {s4, s3, s2, s1};
   assign t_word  = {t2, t1, t0};
@@ -156,16 +159,7 @@ module gieva_model #(
 
   always #(DT_NS) begin
     if (!powered) begin
-      for (i = 0; i <= 4; i = i + 1) begin
-        coupling[i]  = 0.0;
-        stage_out[i] = 0.0;
-      end
-      peak_coupling_p = 0.0;
-      peak_coupling_n = 0.0;
-      peak_p = 0.0;
-      peak_n = 0.0;
-      crest_p = 0.0;
-      crest_n = 0.0;
+      clear_states();
     end else begin
       // input, shorted by the mute during FAST
       x = (fast === 1'b1) ? 0.0 : inp - inn;
