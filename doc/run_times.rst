@@ -50,6 +50,12 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - clean clone of commit f87a0c2 (model, logic, reset and flow benches and two faults added),
        exit 0, SIGNOFF PASS gieva and gieva_coarse; longest run 145 s (thd, a mismatch sample),
        model 49 to 76 s, logic 48 s, flow 87 s
+   * - the same, ninth run
+     - 840 s
+     - 5290 s (88.2 min)
+     - clean clone of commit eb4a692 (documents, plots and a model refactor that changes no
+       figure since f87a0c2), exit 0, SIGNOFF PASS gieva and gieva_coarse, the same figures;
+       longest run 156 s (thd, a mismatch sample)
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
@@ -77,7 +83,8 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 21 s
      - DRC, LVS, extraction and coarse_bw at three corners
 
-The fourth to eighth runs meet the CPU budget. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
+The fourth to ninth runs meet the CPU budget; the eighth and ninth, on nearly the same tree, differ
+by 8 CPU-minutes, so the margin to 100 is about 12 minutes, not 20. The first three missed it, and their spread, 100.3 to 132.5 CPU-minutes for nearly
 the same tree, showed that it needed a large cut. Most of it went to the 30 agc runs and the ten
 thd runs. Four changes brought the whole run under the budget:
 

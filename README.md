@@ -40,7 +40,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit f87a0c2. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit f87a0c2, and again, with the same figures, on eb4a692. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
 of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
@@ -70,8 +70,8 @@ The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -9
 with a worst locked level of -1.78 dB and a worst THD of -48.6 dBc. The search logic's scenario
 bench, strong-then-weak relock among them, has no failed check (relock 11.64 us). gieva_coarse
 alone passes DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`,
-SIGNOFF PASS). The whole `.ci/run` took 757 s on 8 cores and 80.2 CPU-minutes, and ended SIGNOFF
-PASS for both configurations with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
+SIGNOFF PASS). The whole `.ci/run` took 757 s on 8 cores and 80.2 CPU-minutes (840 s and 88.2 on eb4a692), and
+ended SIGNOFF PASS for both configurations with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
 [doc/sweep.rst](doc/sweep.rst): 61 of 64 levels locked within ±2 dB and 16 us, and 3 runs stopped
 on a simulator error that is still open. The model's dynamic-range sweep from -105 to +5 dBm is in
 [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in [doc/datasheet.rst](doc/datasheet.rst).
