@@ -91,7 +91,8 @@ dynamic-range: all
 	  -j $(JOBS) --out build/dynamic_range
 	printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I{} sh -c 'cd $(RANGE)/{} && \
 	  iverilog -g2012 -o range.vvp parameters.svh $(CURDIR)/model/gieva_model.sv \
-	  $(CURDIR)/model/gieva_dynamic_range_tb.sv $(CURDIR)/rtl/gieva_search.sv && vvp -n range.vvp > range.log'
+	  $(CURDIR)/model/gieva_rf_front_end.sv $(CURDIR)/model/gieva_dynamic_range_tb.sv \
+	  $(CURDIR)/rtl/gieva_search.sv && vvp -n range.vvp > range.log'
 	tclsh scripts/dynamic_range.tcl $(RANGE) doc/dynamic_range.rst $(CORNERS)
 
 # datasheet plots from the last signoff run and the last dynamic-range sweep

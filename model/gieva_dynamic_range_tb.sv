@@ -10,12 +10,10 @@ module gieva_dynamic_range_tb #(
   parameter real PIN_STEP  = 0.25
 );
 
-  localparam real PI         = 3.141592653589793;
-  localparam real IF_HZ      = 2.0e6;
   localparam real RUN_NS     = 24000.0;
   localparam real TARGET_VPP = 0.4;
 
-  real  inp = 0.6, inn = 0.6, outp, outn;
+  real  inp, inn, outp, outn;
   real  vref = 0.7, vdd = 1.2, vss = 0.0;
   logic clk = 1'b0, pd = 1'b1;
   logic [5:1] cmp;
@@ -38,22 +36,9 @@ module gieva_dynamic_range_tb #(
 
   always #31.25 clk = ~clk;
 
-  // RF front end: gain set by R (-2, 14, 30 dB), compressed to 1.2 Vpp differential
+  // RF front end
   real pin = PIN_FIRST;
-  real rf_gain_db, peak, vif;
-  always #1 begin
-    rf_gain_db = -2.0 + 16.0 * r;
-    peak = $sqrt(2.0 * 50.0 * 10.0 ** ((pin - 30.0) / 10.0)) * 10.0 ** (rf_gain_db / 20.0);
-    vif = 0.6 * tanh_of(peak * $cos(2.0 * PI * IF_HZ * $realtime * 1.0e-9) / 0.6);
-    inp = 0.6 + vif / 2.0;
-    inn = 0.6 - vif / 2.0;
-  end
-
-  function automatic real tanh_of(input real x);
-    if (x > 20.0) return 1.0;
-    if (x < -20.0) return -1.0;
-    return ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
-  endfunction
+  gieva_rf_front_end front_end (.pin_dbm(pin), .r(r), .inp(inp), .inn(inn));
 
   // last rise of LOCK after enable
   real enabled, locked_at;

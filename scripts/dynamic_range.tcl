@@ -1,37 +1,13 @@
 # Summary of the model's dynamic-range sweep: one dynamic_range.txt a corner, as
 # model/gieva_dynamic_range_tb.sv writes it, read into a table for doc/dynamic_range.rst
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval range {}
 
 # rows of "pin code r lock level_db lock_us"; anything else is an error
 proc range::read_runs {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set rows {}
-    set line_number 0
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 6} {
-            close $handle
-            error "$path:$line_number: expected 6 fields, got '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $handle
-                error "$path:$line_number: not a number: '$field'"
-            }
-        }
-        lappend rows $fields
-    }
-    close $handle
-    if {[llength $rows] == 0} {
-        error "$path holds no levels"
-    }
-    return $rows
+    return [measure::read_table $path 6]
 }
 
 # A level misses when it is not locked, lies outside +-2 dB or locks after 16 us
@@ -127,7 +103,7 @@ proc range::write_table {folder corners path} {
         lappend lines [format "     - %+.2f dB at %.2f dBm" [dict get $summary worst_level] [dict get $summary worst_level_pin]]
         lappend lines [format "     - %.1f us at %.2f dBm" [dict get $summary latest] [dict get $summary latest_pin]]
         foreach miss [dict get $summary missed] {
-            lappend all_missed "- $corner, [lindex $miss 0] dBm: [lindex $miss 1]"
+            lappend all_missed [format "- %s, %.2f dBm: %s" $corner [lindex $miss 0] [lindex $miss 1]]
         }
     }
     lappend lines ""

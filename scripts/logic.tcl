@@ -75,7 +75,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
         set folder [icarus::folder logic_bench]
         set text [icarus::run logic gieva_logic_tb \
-            {benches/logic/gieva_logic_tb.sv model/gieva_model.sv rtl/gieva_search.sv} $folder]
+            {benches/logic/gieva_logic_tb.sv model/gieva_rf_front_end.sv model/gieva_model.sv rtl/gieva_search.sv} $folder]
         set figures [icarus::figures $text {failures checks}]
     } message]} {
         puts stderr "logic: $message"

@@ -41,10 +41,14 @@ test garbled "a line that is not six numbers fails" -body {
 
 test short "a line with five fields fails" -body {
     range::read_runs [runs_file short.txt "-90 30 2 1 -1.9\n"]
-} -returnCodes error -match glob -result {*expected 6 fields*}
+} -returnCodes error -match glob -result {*expected 6 columns*}
 
 test missing "a missing corner's file fails" -body {
     range::read_runs [file join $scratch nothing.txt]
 } -returnCodes error -match glob -result {cannot read*}
+
+test empty "a file with no levels fails" -body {
+    range::read_runs [runs_file empty.txt "\n"]
+} -returnCodes error -match glob -result {*holds no data}
 
 cleanupTests

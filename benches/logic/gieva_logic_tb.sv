@@ -4,8 +4,6 @@
 
 module gieva_logic_tb;
 
-  localparam real PI        = 3.141592653589793;
-  localparam real IF_HZ     = 2.0e6;
   localparam real CLOCK_NS  = 62.5;
   localparam real WINDOW_NS = 1000.0;
   localparam real LOCK_NS   = 16000.0;
@@ -44,7 +42,7 @@ module gieva_logic_tb;
   localparam int LOCKED_MOVE        = 14;
   localparam int CASES              = 15;
 
-  real  inp = 0.6, inn = 0.6, outp, outn;
+  real  inp, inn, outp, outn;
   real  vref = 0.7, vdd = 1.2, vss = 0.0;
   logic clk = 1'b0;
   logic pd;
@@ -70,22 +68,9 @@ module gieva_logic_tb;
 
   always #31.25 clk = ~clk;
 
-  // RF front end: gain set by R (-2, 14, 30 dB), compressed to 1.2 Vpp differential
+  // RF front end
   real pin = NO_SIGNAL;
-  real rf_gain_db, peak, vif;
-  always #1 begin
-    rf_gain_db = -2.0 + 16.0 * r;
-    peak = $sqrt(2.0 * 50.0 * 10.0 ** ((pin - 30.0) / 10.0)) * 10.0 ** (rf_gain_db / 20.0);
-    vif = 0.6 * tanh_of(peak * $cos(2.0 * PI * IF_HZ * $realtime * 1.0e-9) / 0.6);
-    inp = 0.6 + vif / 2.0;
-    inn = 0.6 - vif / 2.0;
-  end
-
-  function automatic real tanh_of(input real x);
-    if (x > 20.0) return 1.0;
-    if (x < -20.0) return -1.0;
-    return ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
-  endfunction
+  gieva_rf_front_end front_end (.pin_dbm(pin), .r(r), .inp(inp), .inn(inn));
 
   // codes
   function automatic int code_of(input logic [4:1] coarse, input logic [2:0] fine);
