@@ -31,8 +31,9 @@ Coarse gain 13.0 dB at ss_hot, open (coarse_ac at four corners)
    the pair, biased 0.25 V above VCM, gave 15.64, 15.71, 15.15 and 15.79 dB (0.64 dB of spread) but
    left no headroom at ss_hot at 0 dB, where the source node sits at 0.27 V and swings 90 mV while
    the output trough reaches 0.53 V. PMOS loads of 128/1 um gave 13.93, 14.27, 13.18 and 14.03 dB.
-   The stage stays as drawn. The range is 66.49 dB at ss_hot, which meets the 66 dB row, and the
-   70 dB stretch row is met at no corner (69.82 dB at tt in the last CI run).
+   The stage stays as drawn. The range is 66.08 dB at ss_hot, which meets the 66 dB row, and the
+   70 dB stretch row is met at ss_cold alone (70.19 dB; 69.23 at tt, 69.85 at ff_hot) in the
+   clean-clone CI runs of f87a0c2 and eb4a692.
 
 Fine stage
 ----------
