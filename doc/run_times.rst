@@ -56,6 +56,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - clean clone of commit eb4a692 (documents, plots and a model refactor that changes no
        figure since f87a0c2), exit 0, SIGNOFF PASS gieva and gieva_coarse, the same figures;
        longest run 156 s (thd, a mismatch sample)
+   * - ``time -p env CI=true bash .ci/run`` (clone in a temporary folder, usual HOME)
+     - 757 s
+     - 4694 s (78.2 min)
+     - clean clone of commit f1d299d, exit 0, SIGNOFF PASS gieva (25 of 25 rows) and
+       gieva_coarse; the lock check is not applicable in a clone with no shared folder beside it
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s
