@@ -68,11 +68,14 @@ xbc3 cmp3_b cmp3 vdd 0 sg13g2_buf_1
 xbc4 cmp4_b cmp4 vdd 0 sg13g2_buf_1
 xbc5 cmp5_b cmp5 vdd 0 sg13g2_buf_1
 
-* ADC sampling load, clocked at 16 MHz with a 1.9 V gate on the clock's edges
-badc adc_src 0 v = 1.9 * 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n))))
-radc adc_src adcg 200
-xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xswn outn adcg adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* ADC sampling load, clocked at 16 MHz on the clock's edges. The switch is bootstrapped, so in
+* track each gate sits one supply above its own side.
+badcp adcp_src 0 v = 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n)))) * (v(outp) + {vdd})
+badcn adcn_src 0 v = 0.5 * (1 + tanh(20 * sin(2 * pi * 16e6 * (time - 3n)))) * (v(outn) + {vdd})
+radcp adcp_src adcgp 200
+radcn adcn_src adcgn 200
+xswp outp adcgp adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswn outn adcgn adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcsp adcp 0 cap_cmim w=18.26u l=18.26u m=1
 xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 

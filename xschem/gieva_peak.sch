@@ -20,10 +20,10 @@ C {iopin.sym} -400 -480 0 0 {name=p11 lab=VSS}
 T {AC coupling: 1 pF into 1 Mohm, 160 kHz; output offset never reaches the detector} -200 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -650 0 0 {name=CCP model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -680 0 0 {name=l1 lab=DP}
-C {lab_pin.sym} -200 -620 0 0 {name=l2 lab=OUTP}
+C {lab_pin.sym} -200 -620 0 0 {name=l2 lab=FP}
 C {sg13g2_pr/cap_cmim.sym} -100 -650 0 0 {name=CCN model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -680 0 0 {name=l3 lab=DN}
-C {lab_pin.sym} -100 -620 0 0 {name=l4 lab=OUTN}
+C {lab_pin.sym} -100 -620 0 0 {name=l4 lab=FN}
 C {sg13g2_pr/rhigh.sym} -200 -500 0 0 {name=RBP w=0.5e-6 l=338e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -530 0 0 {name=l5 lab=DP}
 C {lab_pin.sym} -200 -470 0 0 {name=l6 lab=VM}
@@ -67,34 +67,34 @@ C {lab_pin.sym} 120 -550 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 80 -520 0 0 {name=l34 lab=PDB}
 C {lab_pin.sym} 120 -490 0 0 {name=l35 lab=BP}
 C {lab_pin.sym} 120 -520 0 0 {name=l36 lab=VDD}
-T {OTA A on OUTP: 4 uA tail, XA rises while DP is above PK} 250 -760 0 0 0.2 0.2 {}
+T {OTA A on OUTP: 4 uA tail, XA rises while DP is above PK. Long pair and mirror, since the OTA's gain sets how far the hold settles from the peak as the charger's threshold moves over corners} 250 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -650 0 0 {name=MPTA l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -680 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 230 -650 0 0 {name=l38 lab=BP}
 C {lab_pin.sym} 270 -620 0 0 {name=l39 lab=TA}
 C {lab_pin.sym} 270 -650 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MPA1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MPA1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -530 0 0 {name=l41 lab=TA}
 C {lab_pin.sym} 230 -500 0 0 {name=l42 lab=DP}
 C {lab_pin.sym} 270 -470 0 0 {name=l43 lab=DA}
 C {lab_pin.sym} 270 -500 0 0 {name=l44 lab=TA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MPA2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MPA2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 0 {name=l45 lab=TA}
 C {lab_pin.sym} 380 -500 0 0 {name=l46 lab=PKP}
 C {lab_pin.sym} 420 -470 0 0 {name=l47 lab=XA}
 C {lab_pin.sym} 420 -500 0 0 {name=l48 lab=TA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -350 0 0 {name=MNA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -350 0 0 {name=MNA1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -380 0 0 {name=l49 lab=DA}
 C {lab_pin.sym} 230 -350 0 0 {name=l50 lab=DA}
 C {lab_pin.sym} 270 -320 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 270 -350 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=MNA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=MNA2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 0 {name=l53 lab=XA}
 C {lab_pin.sym} 380 -350 0 0 {name=l54 lab=DA}
 C {lab_pin.sym} 420 -320 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 -350 0 0 {name=l56 lab=VSS}
-T {charger: pulls PKP up only. Long channel for its low threshold, so XA turns it on while MPA2 is still saturated. Its Cgs kicks PKP down by a share of the XA swing after each peak, which the ladder taps allow for} 550 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 -650 0 0 {name=MNCA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {charger: pulls PKP up only. W/L of 1/2 so it is firmly off a few mV below the peak even at ff, 85 C, where a wider one kept charging PKP above the peak; small Cgs, so little kick after each peak} 550 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -650 0 0 {name=MNCA l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -680 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 530 -650 0 0 {name=l58 lab=XA}
 C {lab_pin.sym} 570 -620 0 0 {name=l59 lab=PKP}
@@ -110,27 +110,27 @@ C {lab_pin.sym} 720 -680 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 680 -650 0 0 {name=l66 lab=BP}
 C {lab_pin.sym} 720 -620 0 0 {name=l67 lab=TB}
 C {lab_pin.sym} 720 -650 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MPB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MPB1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 0 {name=l69 lab=TB}
 C {lab_pin.sym} 680 -500 0 0 {name=l70 lab=DN}
 C {lab_pin.sym} 720 -470 0 0 {name=l71 lab=DB}
 C {lab_pin.sym} 720 -500 0 0 {name=l72 lab=TB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -500 0 0 {name=MPB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -500 0 0 {name=MPB2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -530 0 0 {name=l73 lab=TB}
 C {lab_pin.sym} 830 -500 0 0 {name=l74 lab=PKN}
 C {lab_pin.sym} 870 -470 0 0 {name=l75 lab=XB}
 C {lab_pin.sym} 870 -500 0 0 {name=l76 lab=TB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=MNB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=MNB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 0 {name=l77 lab=DB}
 C {lab_pin.sym} 680 -350 0 0 {name=l78 lab=DB}
 C {lab_pin.sym} 720 -320 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 720 -350 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -350 0 0 {name=MNB2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -350 0 0 {name=MNB2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -380 0 0 {name=l81 lab=XB}
 C {lab_pin.sym} 830 -350 0 0 {name=l82 lab=DB}
 C {lab_pin.sym} 870 -320 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 870 -350 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -650 0 0 {name=MNCB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -650 0 0 {name=MNCB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -680 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 980 -650 0 0 {name=l86 lab=XB}
 C {lab_pin.sym} 1020 -620 0 0 {name=l87 lab=PKN}
@@ -176,3 +176,16 @@ C {lab_pin.sym} 1270 -400 0 0 {name=l114 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 -530 0 0 {name=l115 lab=PKN}
 C {lab_pin.sym} 1600 -470 0 0 {name=l116 lab=VSS}
+T {input filter: 10 kohm and 1 pF, 16 MHz. Takes the ADC's sampling spikes off the output before the detector can hold them, at 0.03 dB of the 2 MHz tone} 1800 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -650 0 0 {name=RFP w=1e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -680 0 0 {name=l117 lab=OUTP}
+C {lab_pin.sym} 1800 -620 0 0 {name=l118 lab=FP}
+C {sg13g2_pr/rppd.sym} 1900 -650 0 0 {name=RFN w=1e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -680 0 0 {name=l119 lab=OUTN}
+C {lab_pin.sym} 1900 -620 0 0 {name=l120 lab=FN}
+C {sg13g2_pr/cap_cmim.sym} 1800 -500 0 0 {name=CFP model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -530 0 0 {name=l121 lab=FP}
+C {lab_pin.sym} 1800 -470 0 0 {name=l122 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1900 -500 0 0 {name=CFN model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -530 0 0 {name=l123 lab=FN}
+C {lab_pin.sym} 1900 -470 0 0 {name=l124 lab=VSS}

@@ -40,9 +40,12 @@ xbc3 cmp3_b cmp3 vdd 0 sg13g2_buf_1
 xbc4 cmp4_b cmp4 vdd 0 sg13g2_buf_1
 xbc5 cmp5_b cmp5 vdd 0 sg13g2_buf_1
 
-* ADC sampling load: switch and 0.5 pF per side, gate at adcg (1.9 V in track)
-xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xswn outn adcg adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* ADC sampling load: switch and 0.5 pF per side, held in track while the deck sets adcg to 1.9 V.
+* The switch is bootstrapped, so in track each gate sits one supply above its own side.
+badcp adcgp 0 v = min(v(adcg) / 1.9, 1) * (v(outp) + {vdd})
+badcn adcgn 0 v = min(v(adcg) / 1.9, 1) * (v(outn) + {vdd})
+xswp outp adcgp adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xswn outn adcgn adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcsp adcp 0 cap_cmim w=18.26u l=18.26u m=1
 xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
