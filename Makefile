@@ -75,15 +75,17 @@ CORNER ?= tt
 sim: all
 	signoff sim signoff/gieva.toml $(BENCH) --corner $(CORNER)
 
-# agc at tt and ss_cold over levels off the function rows' grid, table in doc/sweep.rst
+# agc at the four locked corners and at ff, -40 C, 1.32 V over levels off the function rows' grid,
+# table in doc/sweep.rst
 JOBS ?= 6
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 SWEEP_LEVELS := -97.7,-94.6,-91.5,-88.4,-85.3,-82.2,-79.1,-76.0,-72.9,-69.8,-66.7,-63.6,-60.5,\
 -57.4,-54.3,-51.2,-48.1,-45.0,-41.9,-38.8,-35.7,-32.6,-29.5,-26.4,-23.3,-20.2,-17.1,-14.0,-10.9,\
 -7.8,-4.7,-2.3
 # signoff sim exits non-zero when a level misses a row. The table still lists every level and
 # its misses, and fails on a run that left no figures.
 sweep: all
-	-signoff sim signoff/gieva.toml agc --corner tt,ss_cold --samples 0 -j $(JOBS) \
+	-signoff sim benches/sweep.toml agc --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
 	  --at pin_dbm=$(subst $(eval) ,,$(SWEEP_LEVELS)) --out build/sweep
 	tclsh scripts/sweep_table.tcl build/sweep doc/sweep.rst
 

@@ -54,8 +54,10 @@ xbs1 s1 s1_a vdd 0 sg13g2_buf_1
 .param peak_0db={sqrt(2 * 50 * pin_w)}
 brfgain rfgain 0 v = -2 + 16 * (v(r0) + 2 * v(r1)) / {vdd}
 bif ifd 0 v = 0.6 * tanh({peak_0db} * pow(10, v(rfgain) / 20) * cos(2 * pi * 2e6 * time) / 0.6)
-binp inp_src 0 v = 0.6 + v(ifd) / 2
-binn inn_src 0 v = 0.6 - v(ifd) / 2
+* mixer_offset is the mixer's differential DC offset at the IF port (0 in the sign-off)
+.param mixer_offset=0
+binp inp_src 0 v = 0.6 + (v(ifd) + {mixer_offset}) / 2
+binn inn_src 0 v = 0.6 - (v(ifd) + {mixer_offset}) / 2
 rinp inp_src inp 500
 rinn inn_src inn 500
 
