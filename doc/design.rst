@@ -63,40 +63,61 @@ input pair, a nulling resistor and common-mode feedback to VREF.
 Level detection
 ---------------
 
-The detector (gieva_peak) couples OUTP and OUTN through 1 pF each into nodes biased at VM, a tap of
-the ladder at 0.25 V, so the output's DC offset never reaches it. On each side a small OTA drives a
-long-channel NMOS charger onto a 0.5 pF hold node, so PKP and PKN hold the peaks of the two sides
-above VM. The comparators trip on the mean of PKP and PKN, which ignores a differential offset that
-is still decaying in the coupling networks after a re-zero. PKRST returns both nodes to VM for one
-clock at the start of each window. The loop takes out most of the charger's Vgs, but the reading
-13 clocks after PKRST is still 0.946 of the peak less 4.4 mV at tt (``benches/blocks/detector.sp``,
-schematic), mostly because the charger's Cgs pulls the hold node down after each peak.
+The detector (gieva_peak) takes OUTP and OUTN through a 10 kohm and 1 pF low-pass (16 MHz) and
+then through 1 pF each into nodes biased at VM, a tap of the ladder at 0.25 V, so the output's DC
+offset never reaches it. On each side a small OTA drives an NMOS charger onto a 0.5 pF hold node,
+so PKP and PKN hold the peaks of the two sides above VM. The comparators trip on the mean of PKP
+and PKN, which ignores a differential offset that is still decaying in the coupling networks after
+a re-zero. PKRST returns both nodes to VM for one clock at the start of each window.
 
-The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down) and places
-the five thresholds at VM plus the detector's reading of each level's per-side peak against the
-100 mV per-side target.
+What the comparators see is the detector's reading, not the peak, so the taps must sit at the
+reading of each level, and that reading must not move over corners. Two things moved it in the
+first detector, and together they made the loop lock up to 2.1 dB low at ff_hot between the grid
+levels. The ADC's sampling switch pulls a spike of up to 20 mV out of the fine stage at each clock
+edge, and a fast detector at ff_hot held those spikes. The filter takes them off. The larger part
+was the OTA. The hold stops rising where the OTA output falls to the charger's threshold, and that
+threshold moves by about 0.5 V between ss_cold and ff_hot (body effect and temperature), so with
+the short, low-gain OTA the hold settled about 5 mV below the peak at ss_cold and 4 mV above it at
+ff_hot, where the 4/1 um charger still conducted a few mV below the peak. The OTA now has a 8/1 um
+pair and a 2/2 um mirror, and the charger is 1/2 um, so it is off a few mV below the peak at every
+corner. The reading 13 clocks after PKRST is then about 0.85 of the output's fundamental at every
+corner (``benches/blocks/detector_level.sp``, the fine stage driving the ADC load and the detector,
+schematic).
+
+The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down). The hold
+taps and the overload tap sit at the middle of the reading's spread over the four corners, so the
+detector and threshold error, counted from each comparator's trip point in that bench, stays within
+0.2 dB at both hold taps and at +6 dB at every corner. The -6 and -14 dB taps only choose between
+one code and three codes up and between three codes and a coarse step, and their error is larger
+(up to 0.6 and 2.1 dB at ss_cold and ff_hot), which costs at most a window in the search.
 
 .. list-table::
    :header-rows: 1
 
    * - Comparator
      - Level
-     - Tap above VM
+     - Trip point above VM, tt
+     - Detector and threshold error, worst corner
    * - CMP5
      - +6 dB
-     - 184.2 mV
+     - 176.0 mV
+     - 0.14 dB, ff_hot
    * - CMP4
      - +1.25 dB
-     - 104.9 mV
+     - 100.1 mV
+     - 0.10 dB, ff_hot
    * - CMP3
      - -1.25 dB
-     - 77.6 mV
+     - 74.0 mV
+     - 0.19 dB, ss_cold
    * - CMP2
      - -6 dB
-     - 43.2 mV
+     - 41.1 mV
+     - 0.58 dB, ss_cold
    * - CMP1
      - -14 dB
-     - 14.7 mV
+     - 14.4 mV
+     - 2.09 dB, ss_cold
 
 Each comparator (gieva_comp) is a PMOS-input pair into an NMOS mirror, a second gain stage and an
 inverter. It is not clocked, and the logic synchronises its output.

@@ -434,3 +434,56 @@ so the next rise counts as a retry.
        ``signoff/pending``.
      - none in CI; the reviewer's Icarus bench shows it
 
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off tree was read again from its netlists, a clean-clone CI run and agc runs between the
+grid levels and at the crossings, with each window's code, comparator word and holds saved. The
+rows below are those of that reading that this part of the work answers. The coarse stage's rows
+(H1 to H4, H9, H10), the logic's (H6 to H8) and the integrator's views (H11) follow with the work on
+those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H5
+     - Every bench drove the ADC sampling switch's gate at a fixed 1.9 V, where a bootstrapped
+       switch holds its gate one supply above the sampled node.
+     - moderate
+     - The gates of the agc deck, of the static decks' channel include and of the detector bench
+       follow their own side plus VDD in track. The loop, start-up and model block benches keep a
+       1.9 V gate in track, which is the same level at the output's common mode.
+     - ``bw``, ``thd``, ``agc`` and the rest of the sign-off in the final CI run
+   * - H12
+     - xschem printed "Tcl_AppInit() error" with another kit's paths, because the kit's xschemrc
+       reads the machine's PDK variable, and "create_tmpdir() failed" when two runs started
+       together; the netlists were right by luck.
+     - moderate
+     - The Makefile sets PDK for every xschem call, runs them one at a time and fails on any error
+       in xschem's log.
+     - ``make netlists`` in ``.ci/run``; three clean parallel builds here
+   * - H13
+     - At ff_hot between the grid levels the loop locked at -2.08 dB: the holds read the whole peak
+       while the taps assumed the tt reading, and the ADC's spikes and the OTA's corner-dependent
+       offset moved the reading by up to 1 dB.
+     - serious
+     - Input filter on the detector, a long OTA pair and mirror and a 1/2 um charger, and the taps
+       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.12,
+       0.19, 0.10 and 0.17 dB at tt, ss_cold, ss_hot and ff_hot (``doc/failures.rst``).
+     - ``benches/blocks/detector_level.sp`` at four corners (outside CI); the function rows at
+       four corners in CI; ``make sweep`` (``doc/sweep.rst``)
+   * - H14
+     - At ff, -40 C, 1.32 V some agc runs stop on 'timestep too small', so the function cannot be
+       shown there.
+     - serious
+     - Not fixed. The stops fall on the step that reaches the logic clock's edge at which the
+       search moves, mostly in overload; solver options only move them, and a rerun in the deck
+       is voided by signoff. Kept as ``agc_timestep`` in ``signoff/pending`` with its figures.
+     - ``make sweep`` counts every stopped run as a miss (``doc/sweep.rst``)

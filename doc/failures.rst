@@ -87,6 +87,28 @@ Detector read 12% low (detector)
    Long-channel chargers turn on well below the tail node, and the reading came within 2 mV of the
    peak between 80 and 220 mV at tt.
 
+Locked 2.08 dB low at ff_hot between the grid levels (agc, detector_level)
+   At ff_hot the holds read the whole peak while the taps assumed 0.946 of it less 4.4 mV, so a
+   window read inside the band about 1 dB early. A block bench with the fine stage driving the ADC
+   load and the detector, the tone muted during FAST as in the channel, showed the reading against
+   the output's fundamental at each tap. At the hold taps the error was +0.3 dB at tt, +0.1 at
+   ss_cold, +0.5 at ss_hot and +1.0 dB at ff_hot. Two causes: the ADC switch pulls a spike of up to
+   20 mV out of the output at each clock edge, which the fast detector at ff_hot held, and the
+   short OTA settled the hold where its output met the charger's threshold, a few mV below the
+   peak at ss_cold and about 4 mV above it at ff_hot, where the 4/1 um charger still conducted
+   below the peak. A 10 kohm and 1 pF filter ahead of the coupling alone took only 0.2 dB off at
+   ff_hot. A 8/1 um pair and 2/2 um mirror brought tt, ss_cold and ss_hot within 0.1 dB, and a
+   1/2 um charger brought ff_hot to the same spread. Longer devices still (16/2 and 2/4 um) made
+   the OTA too slow and read up to 0.85 dB off, and 1 pF holds left ff_hot at +0.9 dB. The taps
+   were then moved 0.37 dB down to the middle of the spread: 0.19 dB worst at the hold taps.
+
+The detector bench's operating point failed (detector_level)
+   With FAST high at time 0 no DC method converged, the transient fallback left the fine stage in
+   a wrong state, and the .ac through it gave a gain of 0.08. FAST and PKRST now have DC values of
+   their own for the operating point, the tap sweep drives its comparators through controlled
+   sources, and the source level takes the nominal gain, since the error is a ratio at the level
+   reached.
+
 Benches
 -------
 
@@ -203,22 +225,40 @@ Loop-gain benches spent 40 us of transient on every operating point (loop_fine, 
    operating point at every corner in about a second, with the same phase margins within 0.1 deg.
 
 Runs that stop on 'timestep too small' (agc, open)
-   Of the 64 runs of ``make sweep``, 3 stopped with the step at 1.25e-20 s (tt at -26.4 dBm, ss_cold
-   at -45.0 and -4.7 dBm). Neither a looser truncation test nor more Newton iterations helped the
-   tt run, and no node was named, so the step was not cut for accuracy. When an analog step ends
-   more than the logic's output delay (100 ps) after an output, d_cosim cuts the step back with a
-   temporary breakpoint, and one just after the last accepted point would give this stop. A 12 ns
-   delay, above the 10 ns step limit, takes that path away, and the three runs finished, but a
-   whole sweep then stopped three others (tt at -10.9 dBm, ss_cold at -14.0 and -32.6 dBm). KLU,
-   and KLU with gmin at 10 pS, had done the same. The cause is not found. Which runs stop follows
-   the numerics, not the circuit: redrawing gieva_ota and gieva_fbnet changed only the order of
-   their device lines, and the sign-off's ss_hot run at -3 dBm then stopped at 4.131 us. The deck
-   keeps 100 ps and now takes KLU, with which all 30 agc runs of the sign-off complete on this tree
-   (about 10% faster than Sparse).
+   Of the 64 runs of an earlier ``make sweep``, 3 stopped with the step at 1.25e-20 s (tt at
+   -26.4 dBm, ss_cold at -45.0 and -4.7 dBm), and at ff, -40 C, 1.32 V 5 of 32 levels stopped. The
+   reported step is the simulator's smallest step (1e-19 s, from the 10 ns maximum) cut once more
+   after Newton failed there, and 'cause unrecorded' means no node failed the convergence test.
+   The runs stop at the same points when they are repeated, so each can be studied alone. Every
+   stop at ff, -40 C lies in the 10 ns before a zero crossing of the tone (2.625, 2.875, 3.125,
+   3.375 and 4.125 us), early in the search, at maximum gain, with every comparator high. There
+   the overloaded chain swings its output from one rail to the other within a few ns, and the
+   detector's coupled nodes go from 0.37 V below ground to 0.9 V. Since the tone and the 16 MHz
+   clock are locked, every such crossing falls 3 ns before a clock edge, where the ADC switches
+   close and the logic samples. One run at -69.8 dBm stopped while locked, as a comparator's
+   output crossed mid-supply. Numerics only move the stops: with Sparse, reltol 5e-4, abstol 10 fA
+   or a 5 ns maximum step the run at -2.3 dBm completes, but with KLU's pivot threshold at 0.01 a
+   whole sweep at ff, -40 C stopped 4 other levels of 32, as the 12 ns logic delay, KLU and gmin
+   had done before. Looser or tighter truncation (trtol 7, 10, 20) stopped at the same point,
+   and so did ideal resistors in place of the detector's rhigh, 100 Newton iterations and a gmin
+   of 100 pS. The same run with the logic's outputs played back from sources, without d_cosim or
+   the bridges, completed, but the sources' own breakpoints change the steps as well, so that
+   does not place the fault. A rerun inside the deck cannot serve, because signoff voids every
+   run whose log holds the stop. After the detector change the sweep at ff, -40 C lost no run, and
+   1 of 160 sweep runs stopped (tt at -35.7 dBm, at 2.869 us, before the crossing at 2.875 us).
+   The deck keeps KLU and 100 ps; the cause is still open (``signoff/pending``).
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
    Below -14 dB the RF gain now rises first: R, R and k + 7 four times, 11.65 us.
+
+Netlists cut off or missing in a parallel build (make)
+   Two xschem runs started in the same moment can draw the same name for their folder in /tmp,
+   and the second then aborts ("create_tmpdir() failed"). The kit's xschemrc also took its model
+   and symbol paths from the machine's PDK variable, which names another kit, and printed
+   "Tcl_AppInit() error" while the netlist still came out. The Makefile now sets PDK, runs xschem
+   one at a time under flock and fails on any error in its log; three clean parallel builds made
+   all nine netlists.
 
 Layout
 ------
