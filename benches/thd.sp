@@ -6,9 +6,16 @@ thd: distortion at 400 mVpp differential output for every code, 1 MHz tone
 .param pd_level=0 fast_level=0 fast_until=0.25u rst_level={vdd}
 .include $ROOT/benches/include/channel.inc
 
-* tone from its peak, 500 ohm per side; the amplitude is set per code
-vinp inp_src 0 dc 0.6 ac 0.5 sin(0.6 0.01 1e6 0 0 90)
-vinn inn_src 0 dc 0.6 ac -0.5 sin(0.6 -0.01 1e6 0 0 90)
+* Tone through 500 ohm per side, its amplitude set per code on vamp. It is off for the operating
+* point and starts at its peak as FAST falls (a 1 ns ramp from 2 ns), so every coupling cap starts
+* at rest and a sine switched into a high-pass at its peak leaves no slow transient (the cap's
+* steady voltage, -A cos(wt) / (w tau), is zero there); a start at a zero crossing leaves
+* A / (w tau) decaying with tau, which read up to 1.6 dB of false THD.
+vamp amp 0 0.01
+btonep tone_p 0 v = 0.6 + v(amp) * cos(2 * pi * 1e6 * (time - 3n)) * min(max((time - 2n) / 1n, 0), 1)
+btonen tone_n 0 v = 0.6 - v(amp) * cos(2 * pi * 1e6 * (time - 3n)) * min(max((time - 2n) / 1n, 0), 1)
+vinp inp_src tone_p dc 0 ac 0.5
+vinn inn_src tone_n dc 0 ac -0.5
 rinp inp_src inp 500
 rinn inn_src inn 500
 vadc adcg 0 1.9
@@ -47,18 +54,11 @@ foreach n 0 1 2 3 4
     * input for 0.2 V peak differential out
     ac lin 1 1e6 1e6
     let half = 0.1 / mag(v(outp) - v(outn))
-    let minus = -half
     set half_v = "$&half"
-    set minus_v = "$&minus"
     destroy
-    alter @vinp[sin] = [ 0.6 $half_v 1e6 0 0 90 ]
-    alter @vinn[sin] = [ 0.6 $minus_v 1e6 0 0 90 ]
+    alter vamp dc = $half_v
 
-    * The operating point is found with FAST high: the input mute and the FAST switches
-    * hold every coupled node at its bias, each coupling cap at rest. FAST falls at 2 ns with
-    * the tone at its peak, where a sine switched into a high-pass leaves no slow transient
-    * (the cap's steady voltage, -A cos(wt) / (w tau), is zero there); a release at a zero
-    * crossing leaves A / (w tau) decaying with tau, which read up to 1.6 dB of false THD.
+    * The operating point is found with FAST high and the tone off, each coupling cap at rest.
     alter @vfast[pwl] = [ 0 $high 2n $high 3n 0 ]
     * One period from 0.3 us; scripts/thd_post.tcl fits the harmonics with a cubic background
     * on these timepoints. Against a 4 ns, 4 us run read from 3 us, the codes n = 0 and 4,

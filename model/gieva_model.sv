@@ -1,6 +1,6 @@
 // Real-number model of the gieva channel for the chip's simulations. Four coarse stages and the
-// fine stage are each a coupling high-pass, a gain, a low-pass and a soft limit; the input mute
-// and FAST hold every coupling network at rest; the detector tracks each side's peak through its
+// fine stage are each a coupling high-pass, a gain, a low-pass and a soft limit; FAST re-zeroes
+// every coupling network to its input; the detector tracks each side's peak through its
 // own coupling network and charges its hold toward the crest, and the comparators trip on the
 // mean of the two holds against the ladder's taps.
 // The model steps every DT_NS. Its figures come from block runs at one corner (scripts/model.tcl);
@@ -161,8 +161,8 @@ module gieva_model #(
     if (!powered) begin
       clear_states();
     end else begin
-      // input, shorted by the mute during FAST
-      x = (fast === 1'b1) ? 0.0 : inp - inn;
+      // input
+      x = inp - inn;
 
       // coarse stages
       for (i = 0; i <= 3; i = i + 1) begin

@@ -7,8 +7,7 @@ xbias PD FAST PDB FASTB VREPL IBC1 IBC2 IBC3 IBC4 IBCM IBOTA IBFB IBPK
 + IBCMP1 IBCMP2 IBCMP3 IBCMP4 IBCMP5 VDD VSS gieva_bias
 xcmbuf VREPL VCM VCM IBCM PD PDB VDD VSS gieva_cmbuf
 
-* signal path, input muted while FAST re-zeroes the coupled nodes
-xmute INP INN FAST FASTB VDD VSS gieva_mute
+* signal path
 xcoarse INP INN C4P C4N VCM S1 S2 S3 S4 FASTB IBC1 IBC2 IBC3 IBC4 PD PDB VDD VSS gieva_coarse4
 xfine C4P C4N OUTP OUTN VREF T0 T1 T2 FASTB IBOTA IBFB PD PDB VDD VSS gieva_fine
 

@@ -23,7 +23,6 @@ vt2 t2 0 0
 xbias pd fast pdb fastb vrepl ibc1 ibc2 ibc3 ibc4 ibcm ibota ibfb ibpk
 + ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
 xcmbuf vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
-xmute inp inn fast fastb vdd 0 gieva_mute
 xdrive inp inn c4p c4n vcm s fastb ibc4 pd pdb vdd 0 gieva_coarse
 xfine c4p c4n outp outn vref t0 t1 t2 fastb ibota ibfb pd pdb vdd 0 gieva_fine
 xladder vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
@@ -71,7 +70,7 @@ xswn outn adcgn adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcsp adcp 0 cap_cmim w=18.26u l=18.26u m=1
 xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
-* tone at the drive stage's input through 500 ohm a side, muted while FAST is high as in the channel
+* tone at the drive stage's input through 500 ohm a side, started at its peak
 vinp inp_src 0 dc 0.6 ac 0.5 sin(0.6 {side} 2e6 0 0 90)
 vinn inn_src 0 dc 0.6 ac -0.5 sin(0.6 {-side} 2e6 0 0 90)
 rinp inp_src inp 500

@@ -13,21 +13,15 @@ xfast d2 0 x vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1
 vd3 d3 x 10m
 * detector FAST NMOS at VM (gieva_peak MNFP)
 xpkf d3 vdd x 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-vd4 d4 x 10m
-* input mute across INP and INN, both halves on (gieva_mute M1, M2)
-xmuten d4 vdd x 0 sg13_lv_nmos w=200u l=0.13u ng=40 m=1
-xmutep x 0 d4 vdd sg13_lv_pmos w=400u l=0.13u ng=80 m=1
 
 .control
 dc vx 0.05 0.8 0.05
 let r_bypass = 10m / abs(i(vd))
 let r_fast = 10m / abs(i(vd2))
 let r_peak_fast = 10m / abs(i(vd3))
-let r_mute = 10m / abs(i(vd4))
-print v(x) r_bypass r_fast r_peak_fast r_mute
+print v(x) r_bypass r_fast r_peak_fast
 meas dc bypass_ohm_at_0v3 find r_bypass at=0.3
 meas dc fast_ohm_at_0v6 find r_fast at=0.6
 meas dc peak_fast_ohm_at_0v25 find r_peak_fast at=0.25
-meas dc mute_ohm_at_0v6 find r_mute at=0.6
 .endc
 .end

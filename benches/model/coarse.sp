@@ -1,7 +1,7 @@
-model, coarse block: the four coarse stages behind the input mute, loaded by the fine stage
+model, coarse block: the four coarse stages, loaded by the fine stage
 .include $ROOT/spice/gieva_coarse4.spice
 .include $ROOT/spice/gieva_fine.spice
-* The bias, VCM buffer and mute are the channel's own; the fine stage at T = 0 and the ADC
+* The bias and VCM buffer are the channel's own; the fine stage at T = 0 and the ADC
 * switch load the last stage as in the channel. The coarse word is n stages high from the output
 * end, as the search sets it.
 vdd vdd 0 {vdd}
@@ -16,7 +16,6 @@ vt t 0 0
 xbias pd fast pdb fastb vrepl ibc1 ibc2 ibc3 ibc4 ibcm ibota ibfb ibpk
 + ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
 xcmbuf vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
-xmute inp inn fast fastb vdd 0 gieva_mute
 xcoarse inp inn c4p c4n vcm s1 s2 s3 s4 fastb ibc1 ibc2 ibc3 ibc4 pd pdb vdd 0 gieva_coarse4
 xfine c4p c4n outp outn vref t t t fastb ibota ibfb pd pdb vdd 0 gieva_fine
 xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
