@@ -53,7 +53,9 @@ xbs1 s1 s1_a vdd 0 sg13g2_buf_1
 .param pin_w={10^((pin_dbm - 30) / 10)}
 .param peak_0db={sqrt(2 * 50 * pin_w)}
 brfgain rfgain 0 v = -2 + 16 * (v(r0) + 2 * v(r1)) / {vdd}
-bif ifd 0 v = 0.6 * tanh({peak_0db} * pow(10, v(rfgain) / 20) * cos(2 * pi * 2e6 * time) / 0.6)
+* tone_phase (degrees) moves the tone against the clock; 0 in the sign-off
+.param tone_phase=0
+bif ifd 0 v = 0.6 * tanh({peak_0db} * pow(10, v(rfgain) / 20) * cos(2 * pi * 2e6 * time + {tone_phase} * pi / 180) / 0.6)
 * mixer_offset is the mixer's differential DC offset at the IF port (0 in the sign-off)
 .param mixer_offset=0
 binp inp_src 0 v = 0.6 + (v(ifd) + {mixer_offset}) / 2

@@ -70,6 +70,65 @@ instead: locked at 400 mVpp the differential output peaks at 200 mV against the 
 scale, so a differential offset of 100 mV still leaves 2.5 dB to full scale, and the detector
 does not read it, because it couples both sides and trips on the mean of the two holds.
 
+Mixer offset
+------------
+
+A mixer leaves a differential DC offset of a few mV at the IF port. The agc bench takes it as
+``mixer_offset``, 0 in the sign-off, and was run with 2, 5 and 10 mV at -97 and -44.75 dBm at tt
+and ss_cold, outside CI, first with the input mute of commit 19ac18b and then with the mute
+removed (the circuit of commit 0eb4902):
+``signoff sim signoff/gieva.toml agc --corner tt,ss_cold --at pin_dbm=-97,-44.75 --at mixer_offset=0.002,0.005,0.01``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input mute
+     - Level
+     - Corner
+     - Locked
+     - Level and code
+     - Settle
+   * - on
+     - -97 dBm
+     - tt, ss_cold
+     - none of 6
+     - -4.62 to -0.71 dB at 20 us, codes 19 to 29, still moving
+     - none
+   * - on
+     - -44.75 dBm
+     - tt, ss_cold
+     - 6 of 6
+     - -1.07 to +0.73 dB, codes 13 and 14
+     - 5.0 to 7.0 us
+   * - removed
+     - -97 dBm
+     - tt, ss_cold
+     - 6 of 6
+     - +0.21 (tt) and +0.36 dB (ss_cold), code 32, as with no offset
+     - 4.0 us
+   * - removed
+     - -44.75 dBm
+     - tt, ss_cold
+     - 6 of 6
+     - -1.05 (tt, code 13) and +0.36 dB (ss_cold, code 14), as with no offset
+     - 5.0 to 11.0 us
+
+With the mute each release stepped the first stage's input by the whole offset, and at -97 dBm
+that step overloaded the chain after every move. Without it the first coupling capacitor keeps the
+offset at each re-zero, and the offset no longer reaches the output, so the mute was removed.
+
+Tone phase
+----------
+
+The tone is 8 clocks a period, and FAST and the windows are whole periods, so every re-zero in a
+run ends at the same phase of the tone. Without the input mute the first coupling capacitor keeps
+the tone's value at that moment, so the agc bench takes ``tone_phase`` (0 in the sign-off), and
+the six grid levels and -96.3 dBm were run at tt with the tone moved by 45, 90 and 135 degrees
+(commit 0eb4902 with that parameter, outside CI):
+``signoff sim signoff/gieva.toml agc --corner tt --at pin_dbm=-97,-96.3,-79.5,-62.25,-44.75,-26.5,-3 --at tone_phase=45,90,135``.
+All 21 runs locked, within -1.10 to +1.18 dB and 3.5 to 9.5 us. At every level but -26.5 dBm
+the code was that of phase 0; at -26.5 dBm phase 90 locked one code higher (code 13, +1.18 dB).
+
 Input-level sweep
 -----------------
 

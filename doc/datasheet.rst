@@ -42,7 +42,7 @@ The analog core is ``gieva_core`` (``spice/gieva_core.spice``) and the logic ``g
      - power-down, high; below 2 uA from VDD and VREF together at ff_hot
    * - FAST, PKRST
      - in
-     - from the logic: re-zero of every coupling network with the input mute on; detector reset
+     - from the logic: re-zero of every coupling network; detector reset
    * - S1 to S4
      - in
      - coarse word from the logic, S4 nearest the output; each high stage gives 14 dB
@@ -191,8 +191,8 @@ Model and logic
 
 ``model/gieva_model.sv`` is a real-number model of the channel with the same ports and codes as
 gieva_core, for the chip's simulations. Each coarse stage and the fine stage is a coupling
-high-pass, a gain, a low-pass and a soft limit; FAST and the input mute hold the coupling networks
-at rest; the detector's hold charges toward each side's crest through its own coupling network
+high-pass, a gain, a low-pass and a soft limit; FAST re-zeroes the coupling networks
+to their inputs; the detector's hold charges toward each side's crest through its own coupling network
 and droops; the comparators trip on the mean of the two holds against the ladder's taps. Its
 defaults are the typical corner's. The model bench (``scripts/model.tcl``) runs the coarse chain,
 the fine stage and the detector with its ladder as blocks at each corner, sets the model's
@@ -262,16 +262,15 @@ Vgs over corners (0.57 V at ss_cold, 0.65 V at ff_hot).
 
 Wake-up of the coupling network. The coupling networks (10 pF into 160 kohm in a coarse stage, 2 pF
 into 1 Mohm in the fine stage) settle in microseconds. FAST shorts every Rp for the first 1.5 us
-after enable and for 8 clocks after every change of S or R, and the input mute is on while FAST is
-high, so each coupling capacitor is at rest when FAST falls and no window reads a settling output.
+after enable and for 8 clocks after every change of S or R, and the search reads no window before
+the output has settled after a re-zero. The first coupling capacitor takes the mixer's DC offset
+along at each re-zero, so an offset of up to 10 mV does not move the locked level.
 
 Known limits
 ------------
 
 Open items stand in ``signoff/pending``, among them: a few agc runs outside the sign-off's levels
-stop on a simulator error ('timestep too small', about 3 in 64 levels of ``make sweep``), and a
-DC offset of the mixer becomes a step at each release of the input mute (1 mV simulated, larger
-offsets not yet), and a reversal guard armed where the band falls between two codes can hold the
+stop on a simulator error ('timestep too small', 1 in 160 runs of ``make sweep``), and a reversal guard armed where the band falls between two codes can hold the
 lower code while the input drifts down to the -6 dB tap (review row R6). The model's sweep holds
 up to 15 levels at ss_hot 0.01 to 0.16 dB below the band, where a 13 dB coarse stage meets seven
 fine steps (``doc/dynamic_range.rst``).

@@ -33,15 +33,17 @@ again for 8 clocks after every change of S or R, because the stage that switches
 amplified offset, and that step would otherwise reach the detector as an overload.
 
 A coupled gate keeps whatever its capacitor holds at the release, and while FAST is high the
-input side of each capacitor still follows the tone. Without care, every re-zero leaves about a
-third of the tone's instantaneous value as an offset that decays with Rp·C (1.6 us) through the
-next window, which is what made the first landing lock 2 to 4 dB low at the slow corners. The
-input mute (gieva_mute, a 200/400 um transmission gate across INP and INN) is therefore on
-whenever FAST is high. With the mixer's 500 ohm a side it takes the tone down by 17 dB at ss_cold
-(149 ohm) and by more than 35 dB at tt, so the coupled nodes settle to their DC level. Note that
-the mute also shorts the mixer's own DC offset, which returns as a step at the release. In two
-agc runs with 1 mV of it the loop still locked within ±0.5 dB, one of them a window later
-(``doc/design_review.rst``, M1). Larger offsets are not simulated yet.
+input side of each capacitor still follows the tone, so each re-zero leaves a share of the tone's
+instantaneous value as an offset that decays with Rp·C (1.6 us) through the next window. In the
+first landing that made the loop lock 2 to 4 dB low at the slow corners, and an input mute (a
+transmission gate across INP and INN while FAST was high) was added. The detector now trips on
+the mean of two holds, one a side, which takes out most of a differential offset that decays
+between them, and the windows that follow a re-zero read within the band at every corner without
+the mute. The mute had a worse fault of its own: it shorted the mixer's DC offset too, which came
+back as a step at every release, and at 44 to 64 dB of channel gain a 2 mV offset overloaded the
+chain for microseconds after each move, so the loop never locked at -97 dBm. Without the mute the
+first coupling capacitor re-zeroes to the input's DC level, offset included, and offsets of 2 to
+10 mV leave the locked level where it is with none (``doc/agc_corners.rst``).
 
 Signal path
 -----------

@@ -487,3 +487,70 @@ those parts.
        search moves, mostly in overload; solver options only move them, and a rerun in the deck
        is voided by signoff. Kept as ``agc_timestep`` in ``signoff/pending`` with its figures.
      - ``make sweep`` counts every stopped run as a miss (``doc/sweep.rst``)
+
+Review of the removal of the input mute
+---------------------------------------
+
+The input mute shorted the mixer's DC offset with the tone, and the step at each release kept the
+loop from locking at -97 dBm with 2 mV of offset (``doc/agc_corners.rst``). Removing it changed
+the plan, so a reviewer given only the specification, the plan and the change worked cases through
+it by hand and with small scripts of a linear chain and the search logic (no circuit simulation).
+The reviewer's cases P-M1 to P-M5 are kept here as N1 to N5. Without the mute, offsets of 2 to
+10 mV at the mixer were worked through start-up and found harmless, and the power-down current,
+the mixer's load and the output offset against the ADC window were found no worse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The mute turns a mixer offset into a step at every release. On transistors 2, 5 and 10 mV
+       kept the loop from locking at -97 dBm at tt and ss_cold.
+     - serious
+     - The mute is removed. The same runs lock at the levels of the runs without offset.
+     - the mixer-offset runs in ``doc/agc_corners.rst`` (outside CI)
+   * - N1
+     - Without the mute the first coupling capacitor re-zeroes to the tone's value at FAST's fall.
+       In the reviewer's linear model with an ideal detector the first window after a re-zero
+       then reads up to 1.9 dB high, and at -96.3 dBm a landing at -0.3 dB after an S change reads
+       +1.44 dB, steps down to -2.3 dB and the reversal guard holds it there.
+     - serious (as worked by hand)
+     - Not seen on transistors: the agc bench at tt with the tone moved by 45, 90 and 135 degrees
+       against the clock locked within -1.10 to +1.18 dB at the six grid levels and at -96.3 dBm
+       (21 runs), the -96.3 dBm runs at code 31 and -1.10 dB at every phase. The detector trips
+       on the mean of two holds, which takes out most of the decaying differential offset. A guard
+       that a move decided in the first window after a re-zero does not arm is the fix to weigh
+       with the guard's other rows (H6, H7). Listed as ``rezero_phase`` in ``signoff/pending``.
+     - ``tone_phase`` runs of the agc bench (outside CI)
+   * - N2
+     - LOCK can be taken on two windows that both still read up to 0.31 dB high, so the worst
+       locked level is 2.31 dB against the 2.0 dB of the level budget.
+     - moderate (as worked by hand)
+     - Same as N1. The sweep's worst locked level is 1.40 dB.
+     - ``make sweep`` (``doc/sweep.rst``)
+   * - N3
+     - The plan's lock time of 11.5 us leaves out the 8 clocks of FAST after each S or R move; the
+       reviewer's worst clean path settles at 14.6 us against the 16 us row.
+     - moderate (as worked by hand)
+     - The budget is 1.5 + 10 × 1 + 6 × 0.5 = 14.5 us, not 11.5 us. The sweep's longest settle
+       is 11.0 us at five corners.
+     - ``agc.settle_us``; ``make sweep``
+   * - N4
+     - The tone (8 clocks a period) and the clock are locked, and FAST and the windows are whole
+       periods, so every release in a run falls at the same tone phase and the bench sees one
+       phase only.
+     - moderate
+     - The agc bench takes ``tone_phase`` (0 in the sign-off); the runs of N1 cover three other
+       phases at tt.
+     - ``tone_phase`` runs (outside CI)
+   * - N5
+     - After a lock at R = 0 the code tops out at 68 dB, so a later -97 dBm packet reads -25 dB.
+     - minor (not caused by the change)
+     - None needed: below -14 dB the RF gain rises first (RF-first rule above), which the search
+       bench's strong-then-weak scenario covers.
+     - ``search.failures``

@@ -224,6 +224,18 @@ Loop-gain benches spent 40 us of transient on every operating point (loop_fine, 
    Node hints from ``make nodeset``, renamed for the benches' own instance names, give a true
    operating point at every corner in about a second, with the same phase margins within 0.1 deg.
 
+No lock at -97 dBm with a mixer offset of 2 mV (agc)
+   With 2, 5 and 10 mV of differential DC offset at the IF port, the loop never locked at
+   -97 dBm at tt and ss_cold. The input mute shorted INP to INN while FAST was high, offset
+   included, so every release stepped the first stage's input by the whole offset. At codes 19 to
+   29 (38 to 58 dB) that step overloaded the chain for several microseconds, the next window read
+   +6 dB or more, and the search stepped a coarse stage down, read low, climbed, re-zeroed and met
+   the step again. At -44.75 dBm (code 14) the step was small enough and the loop locked. With the
+   mute removed from gieva_core and nothing else changed, all twelve runs locked at the levels of
+   the runs without offset, and the six grid levels at four corners still locked within ±2 dB and
+   16 us. The mute is gone; the thd bench now starts its tone at its peak as FAST falls, which the
+   mute used to do for it.
+
 Runs that stop on 'timestep too small' (agc, open)
    Of the 64 runs of an earlier ``make sweep``, 3 stopped with the step at 1.25e-20 s (tt at
    -26.4 dBm, ss_cold at -45.0 and -4.7 dBm), and at ff, -40 C, 1.32 V 5 of 32 levels stopped. The

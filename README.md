@@ -101,7 +101,7 @@ Other targets:
 | `make picture` | the layout again, and its picture `doc/gieva_coarse_layout.png` |
 | `make nodeset` | the static benches' node hints from the channel's operating point at ss_cold; run it after any schematic change |
 | `make sim BENCH=agc CORNER=ss_cold` | one bench at one corner while designing (default gain at tt) |
-| `make sweep` | the agc bench at tt and ss_cold over 32 input levels off the function rows' grid, table in `doc/sweep.rst` (about 80 CPU-minutes) |
+| `make sweep` | the agc bench at the four corners and at ff, -40 C, 1.32 V over 32 input levels off the function rows' grid, table in `doc/sweep.rst` (about 230 CPU-minutes) |
 | `make dynamic-range` | the model bench at the four corners, then the model with each corner's parameters, the RF front end and the search logic from -105 to +5 dBm in 0.25 dB steps, table in `doc/dynamic_range.rst` |
 | `make plots` | the datasheet's plots in `doc/` from the last sign-off in `build/signoff/gieva` and the last dynamic-range sweep (needs gnuplot) |
 | `make schematic` | gieva_coarse's schematic as xschem exports it, `doc/gieva_coarse_schematic.svg` |
