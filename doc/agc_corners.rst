@@ -135,16 +135,18 @@ Input-level sweep
 ``make sweep`` runs the agc bench at the four locked corners and at ff, -40 C, 1.32 V (inside the
 specification's ranges, not a locked corner; ``benches/sweep.toml``) at 32 levels from -97.7 to
 -2.3 dBm, none of them on the six levels of the function rows, and writes ``doc/sweep.rst``. The
-table committed now comes from one run of that target on commit 19ac18b, with the detector that
-tracks its taps and the bootstrapped ADC gates (gieva_coarse extracted, every other leaf on its
-schematic, 160 runs, 227 CPU-minutes on 8 workers).
+table committed now comes from one run of that target on the circuit of commit 0eb4902, without
+the input mute, with the detector that tracks its taps and the bootstrapped ADC gates
+(gieva_coarse extracted, every other leaf on its schematic, 160 runs, 184 CPU-minutes on 7
+workers).
 
-Of the 160 runs, 159 locked within ±2 dB and within 16 us. The worst level was +1.40 dB (ff, -40 C,
--10.9 dBm) and the lowest -1.02 dB, and the longest settle 11.0 us. One run, tt at -35.7 dBm,
-stopped with 'Timestep too small' at 2.869 us and left no figures, so it is listed as a miss
-(``agc_timestep`` in ``signoff/pending``). Before the detector change the same 32 levels at ff,
--40 C lost 5 runs to that stop, and with KLU's pivot threshold at 0.01 they lost 4 others; after
-it they lost none.
+Of the 160 runs, 153 locked within ±2 dB and within 16 us: the levels lay between -1.30 dB (tt,
+-45.0 dBm) and +1.16 dB (ss_hot, -41.9 dBm), and the longest settle was 11.0 us. Seven runs stopped
+with 'Timestep too small' and left no figures, so they are listed as misses: five at ff, -40 C
+(-48.1, -32.6, -26.4, -4.7 and -2.3 dBm), tt at -38.8 dBm and ss_cold at -29.5 dBm, each in the
+first 4.2 us, while the search was still stepping down from maximum gain
+(``agc_timestep`` in ``signoff/pending``). The same target on commit 19ac18b, with the mute, had
+159 of 160 runs locked within -1.02 and +1.40 dB and 11.0 us, and one stop (tt, -35.7 dBm).
 
 The model's sweep against the transistors
 -----------------------------------------

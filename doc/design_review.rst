@@ -279,12 +279,9 @@ so.
        stage's gates and decays with Rp·C. Worked by hand, 1 mV at k = 28 gives 0.54 V at the
        output, enough to read as overload.
      - serious (as worked)
-     - Open. Two agc runs with 1 mV of source offset lock within ±0.5 dB (ss_cold at -62.25 dBm,
-       code 15, +0.47 dB; tt at -79.5 dBm, code 23, -0.49 dB), and the second takes one more
-       window than without the offset. Larger offsets and the sweep with an offset are not run.
-       Blanking the reading after a move instead of re-zeroing is the fix to weigh, against the
-       mismatch step that C1 answers.
-     - ``mixer_offset`` in ``signoff/pending``
+     - Two agc runs with 1 mV of source offset locked within ±0.5 dB, but 2 mV kept the loop
+       from locking at -97 dBm. Closed by removing the mute (the review of that removal below).
+     - the mixer-offset runs in ``doc/agc_corners.rst``
    * - M2
      - At ss_cold the mute is 161 ohm, 17 dB of muting against the 1 kohm source, so the first
        stage still keeps up to 14% of the tone at release. Worked over a detector model this is

@@ -241,14 +241,13 @@ Runs that stop on 'timestep too small' (agc, open)
    -26.4 dBm, ss_cold at -45.0 and -4.7 dBm), and at ff, -40 C, 1.32 V 5 of 32 levels stopped. The
    reported step is the simulator's smallest step (1e-19 s, from the 10 ns maximum) cut once more
    after Newton failed there, and 'cause unrecorded' means no node failed the convergence test.
-   The runs stop at the same points when they are repeated, so each can be studied alone. Every
-   stop at ff, -40 C lies in the 10 ns before a zero crossing of the tone (2.625, 2.875, 3.125,
-   3.375 and 4.125 us), early in the search, at maximum gain, with every comparator high. There
-   the overloaded chain swings its output from one rail to the other within a few ns, and the
-   detector's coupled nodes go from 0.37 V below ground to 0.9 V. Since the tone and the 16 MHz
-   clock are locked, every such crossing falls 3 ns before a clock edge, where the ADC switches
-   close and the logic samples. One run at -69.8 dBm stopped while locked, as a comparator's
-   output crossed mid-supply. Numerics only move the stops: with Sparse, reltol 5e-4, abstol 10 fA
+   The runs stop at the same points when they are repeated, so each can be studied alone. The
+   stops at ff, -40 C on the first tree lay in the 10 ns before a zero crossing of the tone (2.625,
+   2.875, 3.125, 3.375 and 4.125 us), early in the search, at maximum gain, with every comparator
+   high. There the overloaded chain swings its output from one rail to the other within a few ns,
+   and the detector's coupled nodes go from 0.37 V below ground to 0.9 V. One run at -69.8 dBm
+   stopped while locked, as a comparator's output crossed mid-supply. The later stops are all in
+   overload in the first 4.2 us too, but up to 110 ns from a crossing. Numerics only move the stops: with Sparse, reltol 5e-4, abstol 10 fA
    or a 5 ns maximum step the run at -2.3 dBm completes, but with KLU's pivot threshold at 0.01 a
    whole sweep at ff, -40 C stopped 4 other levels of 32, as the 12 ns logic delay, KLU and gmin
    had done before. Looser or tighter truncation (trtol 7, 10, 20) stopped at the same point,
@@ -257,7 +256,8 @@ Runs that stop on 'timestep too small' (agc, open)
    the bridges, completed, but the sources' own breakpoints change the steps as well, so that
    does not place the fault. A rerun inside the deck cannot serve, because signoff voids every
    run whose log holds the stop. After the detector change the sweep at ff, -40 C lost no run, and
-   1 of 160 sweep runs stopped (tt at -35.7 dBm, at 2.869 us, before the crossing at 2.875 us).
+   1 of 160 sweep runs stopped (tt at -35.7 dBm, at 2.869 us, before the crossing at 2.875 us);
+   without the input mute 7 of 160 stopped, five of them at ff, -40 C.
    The deck keeps KLU and 100 ps; the cause is still open (``signoff/pending``).
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
