@@ -73,13 +73,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} -100 -120 0 0 {name=l4 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -60 -120 0 1 {name=l5 sig_type=std_logic lab=VSS}
 T {IB to VSS in PD} -40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M4 l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l6 sig_type=std_logic lab=VSS}
-T {tail, 6 diode units, 30 uA} 660 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 12 diode units, 60 uA: after a supply ramp VCM must charge every coupled gate through the FAST switches, and at ss_cold 30 uA left the gates 13 mV short when FAST fell} 660 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=M5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -80 0 0 {name=l7 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 620 -80 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {footer} 660 -100 0 0 0.2 0.2 {}
+T {footer, wide for the tail} 660 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=M6 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -300 0 1 {name=l9 sig_type=std_logic lab=VSS}
 T {pair at the replica's density,
