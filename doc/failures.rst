@@ -236,6 +236,16 @@ No lock at -97 dBm with a mixer offset of 2 mV (agc)
    16 us. The mute is gone; the thd bench now starts its tone at its peak as FAST falls, which the
    mute used to do for it.
 
+Start-up 2.37 us at ss_cold after the mute was removed (startup)
+   The coupled gates of the coarse stages were still 13 to 15 mV below VCM when FAST fell 1.5 us
+   after the supply ramp, against a 2% band of 11.3 mV, and then crept up with Rp·C. During the
+   ramp VCM must charge every coupled gate through the FAST switches, which have little overdrive
+   at ss_cold, and the buffer's 30 uA tail let VCM sag 33 mV under that load. With the mute the
+   gates ended 11.3 mV short, inside the band by a hair, which is why the row had passed at
+   1.52 us. The common-mode buffer's tail is now 60 uA (36 uW more): the gates settle 1.23 us
+   after the ramp at ss_cold, the buffer's loop keeps 84.7 degrees and the supply power at tt is
+   0.92 mW.
+
 Runs that stop on 'timestep too small' (agc, open)
    Of the 64 runs of an earlier ``make sweep``, 3 stopped with the step at 1.25e-20 s (tt at
    -26.4 dBm, ss_cold at -45.0 and -4.7 dBm), and at ff, -40 C, 1.32 V 5 of 32 levels stopped. The
