@@ -94,7 +94,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/gieva.toml`` made by ``.ci/run`` on a clean
-clone of commit f87a0c2, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
+clone of commit 6eaa9b8, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
 all four places and every other leaf is its transistor schematic; the model row compares the model
 with that same netlist.
 
@@ -109,9 +109,9 @@ with that same netlist.
      - Row
    * - gain range over 40 codes (dB)
      - 69.23
-     - 70.19
-     - 66.08
-     - 69.85
+     - 70.21
+     - 66.09
+     - 69.83
      - at least 66 (70 stretch)
    * - largest deviation from the fitted line (dB)
      - 0.13
@@ -120,46 +120,46 @@ with that same netlist.
      - 0.18
      - at most 1
    * - -3 dB bandwidth at maximum gain (MHz)
-     - 10.0
-     - 7.7
-     - 8.4
-     - 12.9
+     - 9.9
+     - 7.6
+     - 8.2
+     - 12.7
      - at least 4
    * - worst THD at 400 mVpp out (dBc)
      - -49.2
-     - -47.5
-     - -43.8
-     - -43.8
+     - -47.9
+     - -45.8
+     - -43.9
      - below -40
    * - locked level against 400 mVpp, six inputs (dB)
-     - -1.37 to +1.15
-     - -0.40 to +0.86
-     - -1.65 to +0.66
-     - -1.37 to +0.22
+     - -1.01 to +0.69
+     - -0.39 to +0.88
+     - -1.08 to +0.76
+     - -0.97 to +0.81
      - within ±2
    * - enable to within 1 dB of final, six inputs (us)
-     - 4.0 to 8.0
+     - 4.0 to 9.5
      - 4.0 to 9.0
-     - 3.0 to 8.5
-     - 4.5 to 8.5
+     - 2.5 to 9.0
+     - 4.0 to 11.0
      - at most 16
    * - fine stage loop phase margin, worst code (deg)
-     - 65.9
-     - 67.2
-     - 68.4
-     - 63.5
+     - 67.6
+     - 68.1
+     - 70.0
+     - 65.8
      - at least 50
    * - fine stage common-mode margin, worst code (deg)
-     - 73.2
-     - 74.4
-     - 74.2
-     - 71.6
+     - 71.7
+     - 72.4
+     - 72.3
+     - 70.6
      - at least 50
    * - common-mode buffer margin (deg)
-     - 91.6
-     - 92.1
-     - 95.2
-     - 92.6
+     - 84.7
+     - 85.4
+     - 88.3
+     - 85.3
      - at least 50
    * - start-up to within 2% (us)
      - 1.52
@@ -169,7 +169,7 @@ with that same netlist.
      - at most 2
    * - input noise at 2 MHz, estimated from .noise (nV/rtHz)
      - 20.0
-     - 17.7
+     - 17.6
      - 23.5
      - 22.2
      - 15 (stretch)
@@ -180,10 +180,10 @@ with that same netlist.
      - 0.12
      - at most 0.5
 
-Supply power at maximum gain is 0.89 mW at tt (row: at most 1.2 mW), and the power-down current
+Supply power at maximum gain is 0.92 mW at tt (row: at most 1.2 mW), and the power-down current
 0.60 uA at ff_hot (row: at most 2 uA). Under mismatch at tt (10 samples of gain, 6 of THD and 6 of
-the agc run at -97 dBm) the worst line deviation is 0.30 dB, the worst THD -48.6 dBc and the worst
-locked level -1.78 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
+the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the worst
+locked level -1.70 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
 the noise misses its stretch row at every corner; both are printed by every sign-off.
 
 Model and logic

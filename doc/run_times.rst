@@ -61,6 +61,22 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 4694 s (78.2 min)
      - clean clone of commit f1d299d, exit 0, SIGNOFF PASS gieva (25 of 25 rows) and
        gieva_coarse; the lock check is not applicable in a clone with no shared folder beside it
+   * - ``HOME=(empty) CI=true time -p bash .ci/run``
+     - 745 s
+     - 4341 s (72.3 min)
+     - clean clone of commit 6eaa9b8 beside the shared folder (detector that tracks its taps,
+       bootstrapped ADC gates in the benches, no input mute, 60 uA common-mode buffer), exit 0,
+       SIGNOFF PASS gieva (25 of 25 rows, lock passed) and gieva_coarse; longest run 116 s of
+       wall time (thd, a tt mismatch sample), longest agc run 69 s (ss_hot, -3 dBm), eight runs
+       sharing the machine
+   * - ``make sweep JOBS=8``
+     - 31 min
+     - 184 min
+     - 160 agc runs at five corners on the circuit of commit 0eb4902 (7 workers), outside CI
+   * - ``signoff sim benches/blocks/blocks.toml detector_level --corner tt,ss_cold,ss_hot,ff_hot``
+     - 174 s
+     - 605 s
+     - the detector block bench at four corners, four workers, outside CI
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s
      - 72 s

@@ -40,7 +40,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit f87a0c2, and again, with the same figures, on eb4a692. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit 6eaa9b8. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
 of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
@@ -48,17 +48,17 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 
 | Figure | Bench | tt | Worst corner | Row |
 |---|---|---|---|---|
-| gain range over 40 codes | gain | 69.23 dB | 66.08 dB, ss_hot | at least 66 dB |
+| gain range over 40 codes | gain | 69.23 dB | 66.09 dB, ss_hot | at least 66 dB |
 | largest deviation from the fitted line | gain | 0.13 dB | 0.34 dB, ss_hot | at most 1 dB |
-| -3 dB bandwidth at maximum gain | bw | 10.0 MHz | 7.7 MHz, ss_cold | at least 4 MHz |
-| worst THD at 400 mVpp out, 40 codes | thd | -49.2 dBc | -43.8 dBc, ss_hot | below -40 dBc |
-| locked level against 400 mVpp, six input levels | agc | -1.37 to +1.16 dB | -1.65 dB, ss_hot, -44.75 dBm | within ±2 dB |
-| lock time, six input levels | agc | 8.0 us | 9.0 us, ss_cold, -3 dBm | at most 16 us |
-| supply power at maximum gain | power | 0.89 mW | | at most 1.2 mW (tt) |
+| -3 dB bandwidth at maximum gain | bw | 9.9 MHz | 7.6 MHz, ss_cold | at least 4 MHz |
+| worst THD at 400 mVpp out, 40 codes | thd | -49.2 dBc | -43.9 dBc, ff_hot | below -40 dBc |
+| locked level against 400 mVpp, six input levels | agc | -1.01 to +0.69 dB | -1.08 dB, ss_hot, -62.25 dBm | within ±2 dB |
+| lock time, six input levels | agc | 9.5 us | 11.0 us, ff_hot, -3 dBm | at most 16 us |
+| supply power at maximum gain | power | 0.92 mW | | at most 1.2 mW (tt) |
 | power-down current, supply and VREF | pd | | 0.60 uA, ff_hot | at most 2 uA (ff_hot) |
-| fine stage loop phase margin, worst code | loop_fine | 65.9° | 63.5°, ff_hot | at least 50° |
-| fine stage common-mode margin, worst code | loop_fine | 73.2° | 71.6°, ff_hot | at least 50° |
-| common-mode buffer margin | loop_buf | 91.6° | 91.6°, tt | at least 50° |
+| fine stage loop phase margin, worst code | loop_fine | 67.6° | 65.8°, ff_hot | at least 50° |
+| fine stage common-mode margin, worst code | loop_fine | 71.7° | 70.6°, ff_hot | at least 50° |
+| common-mode buffer margin | loop_buf | 84.7° | 84.7°, tt | at least 50° |
 | bias, VCM and coupled nodes within 2% | startup | 1.52 us | 1.52 us, every corner | at most 2 us |
 | input noise at 2 MHz, estimated from .noise | noise | 20.0 nV/rtHz | 23.5 nV/rtHz, ss_hot | 15 nV/rtHz (stretch) |
 | model gain against the transistors, worst code | model | 0.11 dB | 0.13 dB, ss_hot | at most 0.5 dB |
@@ -67,14 +67,16 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 | OpenROAD flow: violations; worst setup and hold slack, 5% derate | flow | 0; 4.716 ns; 0.119 ns | slow and fast Liberty | 0; at least 0 ns |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
-with a worst locked level of -1.78 dB and a worst THD of -48.6 dBc. The search logic's scenario
-bench, strong-then-weak relock among them, has no failed check (relock 11.64 us). gieva_coarse
-alone passes DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`,
-SIGNOFF PASS). The whole `.ci/run` took 757 s on 8 cores and 80.2 CPU-minutes (840 s and 88.2 on eb4a692), and
-ended SIGNOFF PASS for both configurations with exit 0 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep is in
-[doc/sweep.rst](doc/sweep.rst): 61 of 64 levels locked within ±2 dB and 16 us, and 3 runs stopped
-on a simulator error that is still open. The model's dynamic-range sweep from -105 to +5 dBm is in
-[doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in [doc/datasheet.rst](doc/datasheet.rst).
+with a worst locked level of -1.70 dB (sample 4, 0.30 dB from the row's edge) and a worst THD of
+-48.7 dBc. The search logic's scenario bench, strong-then-weak relock among them, has no failed
+check. gieva_coarse alone passes DRC, LVS and its 20 MHz bandwidth row
+(`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The whole `.ci/run` took 745 s on 8 cores
+and 72.3 CPU-minutes, and ended SIGNOFF PASS for both configurations with exit 0
+([doc/run_times.rst](doc/run_times.rst)). SWEEP_SENTENCE The detector and its taps, read against the
+output's fundamental with the ADC load in place, are within 0.2 dB at the hold taps at every corner
+(`benches/blocks/detector_level.sp`, [doc/design.rst](doc/design.rst)). The model's dynamic-range
+sweep from -105 to +5 dBm is in [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Use
 
