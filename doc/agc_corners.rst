@@ -42,7 +42,7 @@ Fast-corner mismatch
 
 At ff_hot the detector is fastest, and the first detector read up to 1 dB high there between the
 grid levels, so the agc run was also made at ff_hot with six mismatch samples at -29.6 dBm, once
-outside CI, on commit 19ac18b:
+outside CI, on commit 6eaa9b8:
 ``signoff sim signoff/gieva.toml agc --corner ff_hot --samples 6 --at pin_dbm=-29.6``.
 
 .. list-table::
@@ -55,18 +55,19 @@ outside CI, on commit 19ac18b:
      - Output offset
    * - nominal
      - 15, 0
-     - +0.11 dB
-     - 6.5 us
-     - -0.02 mV
+     - +0.20 dB
+     - 7.0 us
+     - -0.09 mV
    * - six samples
      - 15, 0
-     - +0.02 to +0.24 dB
-     - 6.5 us
-     - -8.2 to +26.1 mV (sigma 11.4 mV)
+     - +0.01 to +0.33 dB
+     - 7.0 to 9.5 us
+     - -7.0 to +15.9 mV (sigma 7.4 mV)
 
-Every sample keeps 1.7 dB from the ±2 dB limits. Three sigma of the output offset from these six
-samples is 34 mV, a little over the 30 mV of the budget. We hold the offset to the ADC window
-instead: locked at 400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full
+Every sample keeps 1.6 dB from the ±2 dB limits, and three sigma of the output offset from these
+six samples is 22 mV, inside the 30 mV of the budget. The same run on commit 19ac18b, with the
+input mute, gave +0.02 to +0.24 dB and a sigma of 11.4 mV (34 mV at three sigma). At tt the CI's
+six samples at -97 dBm give a sigma of about 10.5 mV, so we also hold the offset to the ADC window: locked at 400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full
 scale, so a differential offset of 100 mV still leaves 2.5 dB to full scale, and the detector
 does not read it, because it couples both sides and trips on the mean of the two holds.
 
@@ -75,8 +76,8 @@ Mixer offset
 
 A mixer leaves a differential DC offset of a few mV at the IF port. The agc bench takes it as
 ``mixer_offset``, 0 in the sign-off, and was run with 2, 5 and 10 mV at -97 and -44.75 dBm at tt
-and ss_cold, outside CI, first with the input mute of commit 19ac18b and then with the mute
-removed (the circuit of commit 0eb4902):
+and ss_cold, outside CI, first with the input mute of commit 19ac18b and then without it
+(commit 6eaa9b8):
 ``signoff sim signoff/gieva.toml agc --corner tt,ss_cold --at pin_dbm=-97,-44.75 --at mixer_offset=0.002,0.005,0.01``.
 
 .. list-table::
@@ -104,14 +105,14 @@ removed (the circuit of commit 0eb4902):
      - -97 dBm
      - tt, ss_cold
      - 6 of 6
-     - +0.21 (tt) and +0.36 dB (ss_cold), code 32, as with no offset
+     - +0.26 (tt) and +0.38 dB (ss_cold), code 32, the same for every offset
      - 4.0 us
    * - removed
      - -44.75 dBm
      - tt, ss_cold
      - 6 of 6
-     - -1.05 (tt, code 13) and +0.36 dB (ss_cold, code 14), as with no offset
-     - 5.0 to 11.0 us
+     - -1.02 (tt, code 13) and +0.37 dB (ss_cold, code 14), the same for every offset
+     - 5.0 to 7.0 us
 
 With the mute each release stepped the first stage's input by the whole offset, and at -97 dBm
 that step overloaded the chain after every move. Without it the first coupling capacitor keeps the
@@ -135,18 +136,23 @@ Input-level sweep
 ``make sweep`` runs the agc bench at the four locked corners and at ff, -40 C, 1.32 V (inside the
 specification's ranges, not a locked corner; ``benches/sweep.toml``) at 32 levels from -97.7 to
 -2.3 dBm, none of them on the six levels of the function rows, and writes ``doc/sweep.rst``. The
-table committed now comes from one run of that target on the circuit of commit 0eb4902, without
-the input mute, with the detector that tracks its taps and the bootstrapped ADC gates
-(gieva_coarse extracted, every other leaf on its schematic, 160 runs, 184 CPU-minutes on 7
-workers).
+table committed now comes from one run of that target on commit 6eaa9b8, the tree of the last
+clean-clone CI run (gieva_coarse extracted, every other leaf on its schematic, 160 runs,
+178 CPU-minutes on 8 workers).
 
-Of the 160 runs, 153 locked within ±2 dB and within 16 us: the levels lay between -1.30 dB (tt,
--45.0 dBm) and +1.16 dB (ss_hot, -41.9 dBm), and the longest settle was 11.0 us. Seven runs stopped
-with 'Timestep too small' and left no figures, so they are listed as misses: five at ff, -40 C
-(-48.1, -32.6, -26.4, -4.7 and -2.3 dBm), tt at -38.8 dBm and ss_cold at -29.5 dBm, each in the
-first 4.2 us, while the search was still stepping down from maximum gain
-(``agc_timestep`` in ``signoff/pending``). The same target on commit 19ac18b, with the mute, had
-159 of 160 runs locked within -1.02 and +1.40 dB and 11.0 us, and one stop (tt, -35.7 dBm).
+Of the 160 runs, 155 locked within ±2 dB and within 16 us: the levels lay between -1.27 dB
+(ss_cold, -88.4 dBm) and +1.43 dB (ff, -40 C, -10.9 dBm), and the longest of those settles was
+11.0 us. One run missed the settle row: tt at -88.4 dBm locked at code 27 (-0.67 dB) by 6.5 us,
+but its reading sat on the -1.25 dB tap, two windows in a row read low at 17.5 us, the search
+stepped up to code 28, read high and came back, so the envelope left the 1 dB band until 18.5 us.
+That is the comparator dither across a tap that the logic's guard rows (H7) describe. Four runs
+stopped with 'Timestep too small' and left no figures, so they are listed as misses (ss_cold at
+-45.0, -10.9 and -4.7 dBm, ff, -40 C at -26.4 dBm; ``agc_timestep`` in ``signoff/pending``).
+
+Earlier runs of the same target: on commit 19ac18b, with the input mute and the 30 uA common-mode
+buffer, 159 of 160 runs locked within -1.02 and +1.40 dB and 11.0 us and one stopped; on the
+circuit of commit 0eb4902, without the mute and with the 30 uA buffer, 153 locked within -1.30
+and +1.16 dB and 11.0 us and seven stopped, five of them at ff, -40 C.
 
 The model's sweep against the transistors
 -----------------------------------------

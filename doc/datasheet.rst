@@ -270,7 +270,7 @@ Known limits
 ------------
 
 Open items stand in ``signoff/pending``, among them: a few agc runs outside the sign-off's levels
-stop on a simulator error ('timestep too small', 7 of 160 runs of ``make sweep``, five of them at ff, -40 C), and a reversal guard armed where the band falls between two codes can hold the
+stop on a simulator error ('timestep too small', 4 of 160 runs of ``make sweep``), and a reversal guard armed where the band falls between two codes can hold the
 lower code while the input drifts down to the -6 dB tap (review row R6). The model's sweep holds
 up to 15 levels at ss_hot 0.01 to 0.16 dB below the band, where a 13 dB coarse stage meets seven
 fine steps (``doc/dynamic_range.rst``).

@@ -84,14 +84,14 @@ ff_hot, where the 4/1 um charger still conducted a few mV below the peak. The OT
 pair and a 2/2 um mirror, and the charger is 1/2 um, so it is off a few mV below the peak at every
 corner. The reading 13 clocks after PKRST is then about 0.85 of the output's fundamental at every
 corner (``benches/blocks/detector_level.sp``, the fine stage driving the ADC load and the detector,
-schematic).
+schematic, the tone started as FAST falls, commit 6eaa9b8 with that start).
 
 The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down). The hold
 taps and the overload tap sit at the middle of the reading's spread over the four corners, so the
 detector and threshold error, counted from each comparator's trip point in that bench, stays within
-0.2 dB at both hold taps and at +6 dB at every corner. The -6 and -14 dB taps only choose between
-one code and three codes up and between three codes and a coarse step, and their error is larger
-(up to 0.6 and 2.1 dB at ss_cold and ff_hot), which costs at most a window in the search.
+0.36 dB at both hold taps and 0.15 dB at +6 dB at every corner. The -6 and -14 dB taps only choose
+between one code and three codes up and between three codes and a coarse step, and their error is
+larger (up to 0.76 and 2.3 dB at ss_cold), which costs at most a window in the search.
 
 .. list-table::
    :header-rows: 1
@@ -103,23 +103,23 @@ one code and three codes up and between three codes and a coarse step, and their
    * - CMP5
      - +6 dB
      - 176.0 mV
-     - 0.14 dB, ff_hot
+     - 0.15 dB, ff_hot
    * - CMP4
      - +1.25 dB
      - 100.1 mV
-     - 0.10 dB, ff_hot
+     - 0.21 dB, ss_cold
    * - CMP3
      - -1.25 dB
      - 74.0 mV
-     - 0.19 dB, ss_cold
+     - 0.36 dB, ss_cold
    * - CMP2
      - -6 dB
      - 41.1 mV
-     - 0.58 dB, ss_cold
+     - 0.76 dB, ss_cold
    * - CMP1
      - -14 dB
      - 14.4 mV
-     - 2.09 dB, ss_cold
+     - 2.26 dB, ss_cold
 
 Each comparator (gieva_comp) is a PMOS-input pair into an NMOS mirror, a second gain stage and an
 inverter. It is not clocked, and the logic synchronises its output.

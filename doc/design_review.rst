@@ -472,8 +472,10 @@ those parts.
        offset moved the reading by up to 1 dB.
      - serious
      - Input filter on the detector, a long OTA pair and mirror and a 1/2 um charger, and the taps
-       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.12,
-       0.19, 0.10 and 0.17 dB at tt, ss_cold, ss_hot and ff_hot (``doc/failures.rst``).
+       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.15,
+       0.36, 0.16 and 0.18 dB at tt, ss_cold, ss_hot and ff_hot on the final tree
+       (``doc/failures.rst``). Under mismatch the level keeps 1.6 dB from the limits at ff_hot
+       (six samples) but only 0.30 dB at tt (``level_margin`` in ``signoff/pending``).
      - ``benches/blocks/detector_level.sp`` at four corners (outside CI); the function rows at
        four corners in CI; ``make sweep`` (``doc/sweep.rst``)
    * - H14
@@ -528,14 +530,15 @@ the mixer's load and the output offset against the ADC window were found no wors
      - LOCK can be taken on two windows that both still read up to 0.31 dB high, so the worst
        locked level is 2.31 dB against the 2.0 dB of the level budget.
      - moderate (as worked by hand)
-     - Same as N1. The sweep's worst locked level is 1.40 dB.
+     - Same as N1. The sweep's worst locked level is 1.43 dB.
      - ``make sweep`` (``doc/sweep.rst``)
    * - N3
      - The plan's lock time of 11.5 us leaves out the 8 clocks of FAST after each S or R move; the
        reviewer's worst clean path settles at 14.6 us against the 16 us row.
      - moderate (as worked by hand)
      - The budget is 1.5 + 10 × 1 + 6 × 0.5 = 14.5 us, not 11.5 us. The sweep's longest settle
-       is 11.0 us at five corners.
+       is 11.0 us at five corners, but for one run that re-locked after a comparator dither on a
+       tap (18.5 us, ``tap_dither`` in ``signoff/pending``).
      - ``agc.settle_us``; ``make sweep``
    * - N4
      - The tone (8 clocks a period) and the clock are locked, and FAST and the windows are whole

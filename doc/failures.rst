@@ -100,7 +100,8 @@ Locked 2.08 dB low at ff_hot between the grid levels (agc, detector_level)
    ff_hot. A 8/1 um pair and 2/2 um mirror brought tt, ss_cold and ss_hot within 0.1 dB, and a
    1/2 um charger brought ff_hot to the same spread. Longer devices still (16/2 and 2/4 um) made
    the OTA too slow and read up to 0.85 dB off, and 1 pF holds left ff_hot at +0.9 dB. The taps
-   were then moved 0.37 dB down to the middle of the spread: 0.19 dB worst at the hold taps.
+   were then moved 0.37 dB down to the middle of the spread: 0.19 dB worst at the hold taps. After
+   the mute was removed and the bench's tone started as FAST falls, the worst is 0.36 dB (ss_cold).
 
 The detector bench's operating point failed (detector_level)
    With FAST high at time 0 no DC method converged, the transient fallback left the fine stage in
@@ -267,7 +268,7 @@ Runs that stop on 'timestep too small' (agc, open)
    does not place the fault. A rerun inside the deck cannot serve, because signoff voids every
    run whose log holds the stop. After the detector change the sweep at ff, -40 C lost no run, and
    1 of 160 sweep runs stopped (tt at -35.7 dBm, at 2.869 us, before the crossing at 2.875 us);
-   without the input mute 7 of 160 stopped, five of them at ff, -40 C.
+   without the input mute 7 of 160 stopped, five of them at ff, -40 C, and on the final tree 4.
    The deck keeps KLU and 100 ps; the cause is still open (``signoff/pending``).
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)

@@ -70,12 +70,12 @@ below were read from ``time -p`` around the named command on this project's 8-co
        wall time (thd, a tt mismatch sample), longest agc run 69 s (ss_hot, -3 dBm), eight runs
        sharing the machine
    * - ``make sweep JOBS=8``
-     - 31 min
-     - 184 min
-     - 160 agc runs at five corners on the circuit of commit 0eb4902 (7 workers), outside CI
+     - 23 min
+     - 178 min
+     - 160 agc runs at five corners on commit 6eaa9b8, outside CI
    * - ``signoff sim benches/blocks/blocks.toml detector_level --corner tt,ss_cold,ss_hot,ff_hot``
-     - 174 s
-     - 605 s
+     - 120 s
+     - 420 s
      - the detector block bench at four corners, four workers, outside CI
    * - ``signoff sim signoff/gieva.toml agc --corner ss_hot --at pin_dbm=-3 --samples 0``
      - 72 s

@@ -70,9 +70,11 @@ xswn outn adcgn adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcsp adcp 0 cap_cmim w=18.26u l=18.26u m=1
 xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
-* tone at the drive stage's input through 500 ohm a side, started at its peak
-vinp inp_src 0 dc 0.6 ac 0.5 sin(0.6 {side} 2e6 0 0 90)
-vinn inn_src 0 dc 0.6 ac -0.5 sin(0.6 {-side} 2e6 0 0 90)
+* Tone at the drive stage's input through 500 ohm a side. It is off while FAST is high and starts
+* at its peak as FAST falls, so the coupling networks start at rest and the windows read the
+* detector on a settled tone; what a re-zero with the tone present leaves is the agc bench's.
+btonep inp_src 0 v = 0.6 + {side} * cos(2 * pi * 2e6 * (time - 0.501u)) * min(max((time - 0.5u) / 1n, 0), 1)
+btonen inn_src 0 v = 0.6 - {side} * cos(2 * pi * 2e6 * (time - 0.501u)) * min(max((time - 0.5u) / 1n, 0), 1)
 rinp inp_src inp 500
 rinn inn_src inn 500
 

@@ -72,8 +72,8 @@ with a worst locked level of -1.70 dB (sample 4, 0.30 dB from the row's edge) an
 check. gieva_coarse alone passes DRC, LVS and its 20 MHz bandwidth row
 (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The whole `.ci/run` took 745 s on 8 cores
 and 72.3 CPU-minutes, and ended SIGNOFF PASS for both configurations with exit 0
-([doc/run_times.rst](doc/run_times.rst)). SWEEP_SENTENCE The detector and its taps, read against the
-output's fundamental with the ADC load in place, are within 0.2 dB at the hold taps at every corner
+([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same commit is in [doc/sweep.rst](doc/sweep.rst): 155 of 160 runs at the four corners and at ff, -40 C, 1.32 V locked within ±2 dB and 16 us, one re-locked after a comparator dither and settled at 18.5 us, and 4 stopped on a simulator error that is still open. The detector and its taps, read against the
+output's fundamental with the ADC load in place, are within 0.36 dB at the hold taps at every corner
 (`benches/blocks/detector_level.sp`, [doc/design.rst](doc/design.rst)). The model's dynamic-range
 sweep from -105 to +5 dBm is in [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in
 [doc/datasheet.rst](doc/datasheet.rst).
