@@ -69,6 +69,12 @@ below were read from ``time -p`` around the named command on this project's 8-co
        SIGNOFF PASS gieva (25 of 25 rows, lock passed) and gieva_coarse; longest run 116 s of
        wall time (thd, a tt mismatch sample), longest agc run 69 s (ss_hot, -3 dBm), eight runs
        sharing the machine
+   * - the same, again
+     - 699 s
+     - 4276 s (71.3 min)
+     - clean clone of commit 66572d9 (documents, the pending list, the sweep table and the detector
+       block bench changed since 6eaa9b8), exit 0, SIGNOFF PASS gieva and gieva_coarse, the same
+       figures; longest run 129 s of wall time (thd, a tt mismatch sample)
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min

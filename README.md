@@ -40,7 +40,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit 6eaa9b8. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit 6eaa9b8, and again, with the same figures, on 66572d9. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
 of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
@@ -71,7 +71,7 @@ with a worst locked level of -1.70 dB (sample 4, 0.30 dB from the row's edge) an
 -48.7 dBc. The search logic's scenario bench, strong-then-weak relock among them, has no failed
 check. gieva_coarse alone passes DRC, LVS and its 20 MHz bandwidth row
 (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The whole `.ci/run` took 745 s on 8 cores
-and 72.3 CPU-minutes, and ended SIGNOFF PASS for both configurations with exit 0
+and 72.3 CPU-minutes (699 s and 71.3 on 66572d9), and ended SIGNOFF PASS for both configurations with exit 0
 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same commit is in [doc/sweep.rst](doc/sweep.rst): 155 of 160 runs at the four corners and at ff, -40 C, 1.32 V locked within ±2 dB and 16 us, one re-locked after a comparator dither and settled at 18.5 us, and 4 stopped on a simulator error that is still open. The detector and its taps, read against the
 output's fundamental with the ADC load in place, are within 0.36 dB at the hold taps at every corner
 (`benches/blocks/detector_level.sp`, [doc/design.rst](doc/design.rst)). The model's dynamic-range
