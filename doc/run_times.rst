@@ -75,6 +75,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - clean clone of commit 66572d9 (documents, the pending list, the sweep table and the detector
        block bench changed since 6eaa9b8), exit 0, SIGNOFF PASS gieva and gieva_coarse, the same
        figures; longest run 129 s of wall time (thd, a tt mismatch sample)
+   * - ``time -p env CI=true bash .ci/run`` (empty HOME)
+     - 702 s
+     - 4253 s (70.9 min)
+     - clean clone of commit b775a86 beside the shared folder, exit 0, SIGNOFF PASS gieva and
+       gieva_coarse
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
