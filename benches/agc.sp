@@ -85,17 +85,18 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 
 * In power-down at ss_cold some nodes sit between devices that are all off, so the operating
 * point has no solution. A 1 Tohm shunt at every node (1 pA) gives it one.
-* The step is held by the 10 ns maximum (50 points a period of the tone), and chgtol = 1 pC
-* keeps the charge test from cutting it further. Against the
-* default tolerances it took 68 s of CPU for a 21 us run in place of 299 s for 23 us (tt,
-* -44.75 dBm), with the same code and out_db 0.012 dB apart.
-* A few runs stop on 'timestep too small' with the step at 1.25e-20 s, about 3 in 64 sweep levels
-* with either solver, and which ones follows the numerics: a reordered but equal netlist moved a
-* stop onto the ss_hot, -3 dBm run of the sign-off. With KLU every run of the sign-off completes
-* on this tree, and it ran about 10% faster in three runs. The cause is not found
-* (signoff/pending).
-.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12 klu
+* The truncation test holds the step, with the 10 ns maximum above it. At chgtol = 1 pC the charge
+* test never cut the step, and the run strode at 10 ns even through the overloaded output's
+* rail-to-rail edges.
+* ngspice cuts trtol to 1 wherever XSPICE devices sit ("Reducing trtol to 1" in the log), so the
+* old trtol = 20 never applied. With chgtol = 0.1 pC and xtrtol = 7, SPICE's usual value, a run
+* takes the old run's time (80 s of CPU against 85 s at tt, -45 dBm) and agrees with trtol = 1
+* within 0.04 dB and on the same code in five runs. A few runs still stop on 'timestep too small'
+* (3 of 160 in make sweep, all at ss_cold, each after 10 ns steps in overload); the cause is not
+* found (agc_timestep in signoff/pending).
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12 klu
 .control
+set xtrtol=7
 save v(outp) v(outn) v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(vdd)
 + v(fast) v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b)
 + v(xcore.pkp) v(xcore.pkn) v(xcore.vm)

@@ -474,17 +474,23 @@ those parts.
      - Input filter on the detector, a long OTA pair and mirror and a 1/2 um charger, and the taps
        at the middle of the reading's spread. Detector and threshold error at the hold taps 0.15,
        0.36, 0.16 and 0.18 dB at tt, ss_cold, ss_hot and ff_hot on the final tree
-       (``doc/failures.rst``). Under mismatch the level keeps 1.6 dB from the limits at ff_hot
-       (six samples) but only 0.30 dB at tt (``level_margin`` in ``signoff/pending``).
+       (``doc/failures.rst``). Under mismatch the comparator's 2/1 um mirror left the level at tt
+       only 0.30 dB from the limit (-1.70 dB); with a 2/8 um mirror the six samples at tt hold
+       -0.18 to +0.36 dB and six at ff_hot (-29.6 dBm) +0.005 to +0.33 dB, 1.6 dB or more from
+       the limits.
      - ``benches/blocks/detector_level.sp`` at four corners (outside CI); the function rows at
-       four corners in CI; ``make sweep`` (``doc/sweep.rst``)
+       four corners and the tt mismatch rows in CI; the ff_hot samples (outside CI,
+       ``doc/agc_corners.rst``); ``make sweep`` (``doc/sweep.rst``)
    * - H14
      - At ff, -40 C, 1.32 V some agc runs stop on 'timestep too small', so the function cannot be
        shown there.
      - serious
-     - Not fixed. The stops fall on the step that reaches the logic clock's edge at which the
-       search moves, mostly in overload; solver options only move them, and a rerun in the deck
-       is voided by signoff. Kept as ``agc_timestep`` in ``signoff/pending`` with its figures.
+     - Not fixed. The stops come in overload early in the search, after steps at the 10 ns
+       maximum while the output crosses between the rails. Solver, tolerances, XSPICE's input
+       limits and a working charge test (chgtol 0.1 pC, xtrtol 7, now in the deck at the old run
+       time) each complete the stopped runs and stop others: 3 of 160 in the last sweep, all at
+       ss_cold. A rerun in the deck is voided by signoff. Kept as ``agc_timestep`` in
+       ``signoff/pending`` with its figures and the four attempts (``doc/failures.rst``).
      - ``make sweep`` counts every stopped run as a miss (``doc/sweep.rst``)
 
 Review of the removal of the input mute
@@ -519,12 +525,15 @@ the mixer's load and the output offset against the ADC window were found no wors
        then reads up to 1.9 dB high, and at -96.3 dBm a landing at -0.3 dB after an S change reads
        +1.44 dB, steps down to -2.3 dB and the reversal guard holds it there.
      - serious (as worked by hand)
-     - Not seen on transistors: the agc bench at tt with the tone moved by 45, 90 and 135 degrees
-       against the clock locked within -1.10 to +1.18 dB at the six grid levels and at -96.3 dBm
-       (21 runs), the -96.3 dBm runs at code 31 and -1.10 dB at every phase. The detector trips
-       on the mean of two holds, which takes out most of the decaying differential offset. A guard
-       that a move decided in the first window after a re-zero does not arm is the fix to weigh
-       with the guard's other rows (H6, H7). Listed as ``rezero_phase`` in ``signoff/pending``.
+     - Not fixed. The agc bench at tt with the tone moved by 45, 90 and 135 degrees against the
+       clock locked within -1.10 to +1.18 dB at the six grid levels and at -96.3 dBm (21 runs),
+       since the detector trips on the mean of two holds, which takes out most of the decaying
+       differential offset. But a sweep run at tt, -88.4 dBm showed it on transistors: after a
+       coarse step the first window read 125.9 mV where that code reads 93.4 mV settled, the loop
+       stepped back and the guard held the lower code (settled at 18.5 us, ``doc/failures.rst``).
+       The fix belongs to the guard's rules in the same logic (H6, H7): a one-code move read in
+       the first window after a re-zero waits for a second window. Listed as ``rezero_phase`` in
+       ``signoff/pending``.
      - ``tone_phase`` runs of the agc bench (outside CI)
    * - N2
      - LOCK can be taken on two windows that both still read up to 0.31 dB high, so the worst
@@ -536,9 +545,9 @@ the mixer's load and the output offset against the ADC window were found no wors
      - The plan's lock time of 11.5 us leaves out the 8 clocks of FAST after each S or R move; the
        reviewer's worst clean path settles at 14.6 us against the 16 us row.
      - moderate (as worked by hand)
-     - The budget is 1.5 + 10 × 1 + 6 × 0.5 = 14.5 us, not 11.5 us. The sweep's longest settle
-       is 11.0 us at five corners, but for one run that re-locked after a comparator dither on a
-       tap (18.5 us, ``tap_dither`` in ``signoff/pending``).
+     - The budget is 1.5 + 10 × 1 + 6 × 0.5 = 14.5 us, not 11.5 us. The last sweep's longest
+       settle is 13.0 us (ss_cold, -7.8 dBm); the sweep before it had one run at 18.5 us, a move
+       after lock and the misread of N1 (``doc/failures.rst``).
      - ``agc.settle_us``; ``make sweep``
    * - N4
      - The tone (8 clocks a period) and the clock are locked, and FAST and the windows are whole

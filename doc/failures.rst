@@ -103,12 +103,37 @@ Locked 2.08 dB low at ff_hot between the grid levels (agc, detector_level)
    were then moved 0.37 dB down to the middle of the spread: 0.19 dB worst at the hold taps. After
    the mute was removed and the bench's tone started as FAST falls, the worst is 0.36 dB (ss_cold).
 
+Settled at 18.5 us at tt, -88.4 dBm (make sweep)
+   The loop locked at code 27 (-0.67 dB) with its reading at 73.8 to 74.2 mV, on the 74.0 mV trip
+   of the -1.25 dB tap, and the reading drifted down by 0.4 mV over 10 us as the output's
+   differential offset decayed. Two windows below the tap at 17.5 us moved it to code 28, a
+   coarse step and so a re-zero. The first window after it read 125.9 mV, where code 28 reads
+   93.4 mV once settled: the re-zero left each coupling capacitor at the tone's value as FAST fell,
+   and the decaying step reads high on the mean of the two holds (review row N1). The window read
+   above the +1.25 dB tap, the loop stepped back to 27 and the reversal guard held it there. On
+   the tree with the 2/8 um comparator mirror (trip 74.24 mV) the same level locks at code 28 at
+   2.5 us, so the sweep has no settle miss, but the misread after a re-zero stands
+   (``rezero_phase`` in ``signoff/pending``).
+
 The detector bench's operating point failed (detector_level)
    With FAST high at time 0 no DC method converged, the transient fallback left the fine stage in
    a wrong state, and the .ac through it gave a gain of 0.08. FAST and PKRST now have DC values of
    their own for the operating point, the tap sweep drives its comparators through controlled
    sources, and the source level takes the nominal gain, since the error is a ratio at the level
    reached.
+
+Locked 1.70 dB low under mismatch at tt (agc)
+   In the CI's six mismatch samples at -97 dBm, sample 4 held code 31 at -1.70 dB, where the
+   other five held code 32 (-0.20 to +0.36 dB): its windows read 72.5 to 74.2 mV, below the
+   74.0 mV trip of the -1.25 dB tap, and CMP3 still read the band. Worked from the kit's
+   mismatch parameters (2.2 mV um for the PMOS threshold, 3.9 mV um for the NMOS), the comparator's
+   2/1 um NMOS mirror gave about 2.7 mV of offset at its input, more than its 4/1 um PMOS pairs
+   (1.1 mV) or the detector's OTAs (about 1.3 mV on the mean of the holds). The mirror and the
+   second stage's device are now 2/8 um, which works out to about 0.6 mV. The trip points stay
+   within 0.1 mV of the taps (``detector_level`` at tt and ss_cold), and the same six samples all
+   hold code 32, -0.20 to +0.35 dB (``signoff sim signoff/gieva.toml agc --corner tt --at
+   pin_dbm=-97 --samples 6``, schematic). At ff_hot six samples at -29.6 dBm hold code 15 at
+   +0.005 to +0.33 dB.
 
 Benches
 -------
@@ -174,7 +199,9 @@ Locked 1.7 to 3.7 dB low after a coarse step (agc, ss_cold and ff_hot, -44.75 dB
 agc took 4 to 5 CPU-minutes a run
    Two thirds of its 37,500 timepoints were cut by the charge test after each clock edge. With
    trtol 20 and chgtol 1 pC the step is held by the 10 ns limit and the breakpoints, 9,100
-   timepoints and 68 s at tt, -44.75 dBm, with the same code and out_db 0.012 dB apart.
+   timepoints and 68 s at tt, -44.75 dBm, with the same code and out_db 0.012 dB apart. The
+   trtol had no part in it: ngspice cuts trtol to 1 wherever XSPICE devices sit. The 1 pC later
+   proved too loose (runs that stop on 'timestep too small', below).
 
 Start-up at ff_hot 2.53 us (startup)
    The coarse FAST switches (120/0.5 um) put about 27 mV of channel charge on the first stage's
@@ -253,23 +280,36 @@ Runs that stop on 'timestep too small' (agc, open)
    reported step is the simulator's smallest step (1e-19 s, from the 10 ns maximum) cut once more
    after Newton failed there, and 'cause unrecorded' means no node failed the convergence test.
    The runs stop at the same points when they are repeated, so each can be studied alone. The
-   stops at ff, -40 C on the first tree lay in the 10 ns before a zero crossing of the tone (2.625,
-   2.875, 3.125, 3.375 and 4.125 us), early in the search, at maximum gain, with every comparator
-   high. There the overloaded chain swings its output from one rail to the other within a few ns,
-   and the detector's coupled nodes go from 0.37 V below ground to 0.9 V. One run at -69.8 dBm
-   stopped while locked, as a comparator's output crossed mid-supply. The later stops are all in
-   overload in the first 4.2 us too, but up to 110 ns from a crossing. Numerics only move the stops: with Sparse, reltol 5e-4, abstol 10 fA
-   or a 5 ns maximum step the run at -2.3 dBm completes, but with KLU's pivot threshold at 0.01 a
-   whole sweep at ff, -40 C stopped 4 other levels of 32, as the 12 ns logic delay, KLU and gmin
-   had done before. Looser or tighter truncation (trtol 7, 10, 20) stopped at the same point,
-   and so did ideal resistors in place of the detector's rhigh, 100 Newton iterations and a gmin
-   of 100 pS. The same run with the logic's outputs played back from sources, without d_cosim or
-   the bridges, completed, but the sources' own breakpoints change the steps as well, so that
-   does not place the fault. A rerun inside the deck cannot serve, because signoff voids every
-   run whose log holds the stop. After the detector change the sweep at ff, -40 C lost no run, and
-   1 of 160 sweep runs stopped (tt at -35.7 dBm, at 2.869 us, before the crossing at 2.875 us);
-   without the input mute 7 of 160 stopped, five of them at ff, -40 C, and on the final tree 4.
-   The deck keeps KLU and 100 ps; the cause is still open (``signoff/pending``).
+   stops at ff, -40 C on the first tree lay in the 10 ns before a zero crossing of the tone, early
+   in the search, at maximum gain, with every comparator high. There the overloaded chain swings
+   its output from one rail to the other within a few ns, and the detector's coupled nodes go from
+   0.37 V below ground to 0.9 V. One run at -69.8 dBm stopped while locked, as a comparator's
+   output crossed mid-supply.
+
+   Attempts, each on the stopped runs and then on whole sweeps where it got that far: (1) the
+   solver and tolerances: Sparse, reltol 5e-4, abstol 10 fA, a 5 ns maximum step and KLU's pivot
+   threshold at 0.01 each let a stopped run complete, but a whole sweep at ff, -40 C then stopped
+   4 other levels of 32, as a 12 ns logic delay, KLU and gmin had done before. (2) 100 Newton
+   iterations, a gmin of 100 pS and ideal resistors in place of the detector's rhigh stopped at
+   the same point. trtol 7, 10 and 20 stopped there too, but ngspice cuts trtol to 1 wherever
+   XSPICE devices sit ("Reducing trtol to 1" in every log), so those three runs were one run. The
+   logic's outputs played back from sources, without d_cosim or the bridges, completed one run,
+   but the sources' own breakpoints change the steps as well, so that does not place the fault.
+   (3) XSPICE limits each step of a code model's analog input between Newton iterations to 0.1 V
+   and counts it as non-convergence without naming a node; lifting that limit (convabsstep 100)
+   completed three of the four stopped runs of the last sweep and moved the fourth from 3.128 to
+   3.391 us. (4) In every stopped run the steps before the stop are 10 ns, the maximum, though
+   the output is then crossing between the rails: at chgtol = 1 pC the charge test never cut the
+   step. chgtol 0.1 pC with trtol 1 completed all four stopped runs at 2.3 times the CPU, and with
+   xtrtol 7 at the old CPU (80 against 85 s at tt, -45 dBm), within 0.04 dB of trtol 1 on the
+   same codes. The deck now runs that way, but ``make sweep`` with it and the 2/8 um comparator
+   mirror stopped 3 other runs of 160 (ss_cold at -29.5, -14.0 and -4.7 dBm), again after 10 ns
+   steps in overload. With ``set ngdebug`` the run at -29.5 dBm printed an rppd of the fine stage's
+   feedback network beyond the model's vmax just before the stop, so a Newton iterate there lay
+   far outside the rails; ngdebug's reports of NaN nodes run out on the operating point, so
+   whether the solution turned NaN at the stop is not known. A rerun inside the deck cannot
+   serve, because signoff voids every run whose log holds the stop. The cause is still open
+   (``agc_timestep`` in ``signoff/pending``).
 
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.

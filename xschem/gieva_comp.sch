@@ -60,23 +60,24 @@ C {lab_pin.sym} 570 -380 0 0 {name=l29 lab=TA}
 C {lab_pin.sym} 530 -350 0 0 {name=l30 lab=REF}
 C {lab_pin.sym} 570 -320 0 0 {name=l31 lab=X}
 C {lab_pin.sym} 570 -350 0 0 {name=l32 lab=TA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l33 lab=D1}
 C {lab_pin.sym} 380 -200 0 0 {name=l34 lab=D1}
 C {lab_pin.sym} 420 -170 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 -200 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 -200 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -200 0 0 {name=MN3 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -230 0 0 {name=l37 lab=X}
 C {lab_pin.sym} 530 -200 0 0 {name=l38 lab=D1}
 C {lab_pin.sym} 570 -170 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 570 -200 0 0 {name=l40 lab=VSS}
 T {second stage: MN4 equal to MN3 against 2 uA, so it trips at balance} 700 -560 0 0 0.2 0.2 {}
+T {mirror 2/8 um: low gm against the pairs and a large area, so its mismatch adds about 0.6 mV at the input (2.7 mV at 2/1 um)} 400 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=MP4 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 680 -450 0 0 {name=l42 lab=BP}
 C {lab_pin.sym} 720 -420 0 0 {name=l43 lab=Y}
 C {lab_pin.sym} 720 -450 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN4 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN4 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l45 lab=Y}
 C {lab_pin.sym} 680 -200 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 720 -170 0 0 {name=l47 lab=VSS}
