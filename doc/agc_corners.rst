@@ -41,9 +41,11 @@ Fast-corner mismatch
 --------------------
 
 At ff_hot the detector is fastest, and the first detector read up to 1 dB high there between the
-grid levels, so the agc run was also made at ff_hot with six mismatch samples at -29.6 dBm, once
-outside CI, on commit 6eaa9b8:
-``signoff sim signoff/gieva.toml agc --corner ff_hot --samples 6 --at pin_dbm=-29.6``.
+grid levels, so the agc run is also made at ff_hot with six mismatch samples at -29.6 dBm, outside
+CI, on commit ebde106 (the 2/8 um comparator mirror and the deck's charge test):
+``signoff sim signoff/gieva.toml agc --corner ff_hot --samples 6 --at pin_dbm=-29.6``. The CI's
+six samples at tt, -97 dBm, from ``signoff sim signoff/gieva.toml agc`` on the same tree, stand
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -53,23 +55,29 @@ outside CI, on commit 6eaa9b8:
      - Locked level
      - Settle
      - Output offset
-   * - nominal
+   * - ff_hot, -29.6 dBm, nominal
      - 15, 0
      - +0.20 dB
      - 7.0 us
      - -0.09 mV
-   * - six samples
+   * - ff_hot, -29.6 dBm, six samples
      - 15, 0
      - +0.01 to +0.33 dB
-     - 7.0 to 9.5 us
+     - 6.5 to 7.5 us
      - -7.0 to +15.9 mV (sigma 7.4 mV)
+   * - tt, -97 dBm, six samples
+     - 32, 2
+     - -0.18 to +0.36 dB
+     - 4.0 us
+     - -10.3 to +26.7 mV (sigma 12.1 mV)
 
-Every sample keeps 1.6 dB from the ±2 dB limits, and three sigma of the output offset from these
-six samples is 22 mV, inside the 30 mV of the budget. The same run on commit 19ac18b, with the
-input mute, gave +0.02 to +0.24 dB and a sigma of 11.4 mV (34 mV at three sigma). At tt the CI's
-six samples at -97 dBm give a sigma of about 10.5 mV, so we also hold the offset to the ADC window: locked at 400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full
-scale, so a differential offset of 100 mV still leaves 2.5 dB to full scale, and the detector
-does not read it, because it couples both sides and trips on the mean of the two holds.
+Every sample keeps 1.6 dB from the ±2 dB limits. With the comparator's first 2/1 um mirror,
+sample 4 at tt held code 31 at -1.70 dB, 0.30 dB from the limit (``doc/failures.rst``). Three
+sigma of the output offset from the ff_hot samples is 22 mV, inside the 30 mV of the budget; the
+tt samples give 36 mV at three sigma. The offset is also held to the ADC window: locked at
+400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full scale, so a
+differential offset of 100 mV still leaves 2.5 dB to full scale, and the detector does not read
+it, because it couples both sides and trips on the mean of the two holds.
 
 Mixer offset
 ------------
@@ -136,18 +144,22 @@ Input-level sweep
 ``make sweep`` runs the agc bench at the four locked corners and at ff, -40 C, 1.32 V (inside the
 specification's ranges, not a locked corner; ``benches/sweep.toml``) at 32 levels from -97.7 to
 -2.3 dBm, none of them on the six levels of the function rows, and writes ``doc/sweep.rst``. The
-table committed now comes from one run of that target on commit 6eaa9b8, the tree of the last
-clean-clone CI run (gieva_coarse extracted, every other leaf on its schematic, 160 runs,
-178 CPU-minutes on 8 workers).
+table committed now comes from one run of that target on the circuits and decks of commit
+ebde106 (gieva_coarse extracted, every other leaf on its schematic, 160 runs, 173 CPU-minutes
+on 8 workers).
 
-Of the 160 runs, 155 locked within ±2 dB and within 16 us: the levels lay between -1.27 dB
-(ss_cold, -88.4 dBm) and +1.43 dB (ff, -40 C, -10.9 dBm), and the longest of those settles was
-11.0 us. One run missed the settle row: tt at -88.4 dBm locked at code 27 (-0.67 dB) by 6.5 us,
-but its reading sat on the -1.25 dB tap, two windows in a row read low at 17.5 us, the search
-stepped up to code 28, read high and came back, so the envelope left the 1 dB band until 18.5 us.
-That is the comparator dither across a tap that the logic's guard rows (H7) describe. Four runs
-stopped with 'Timestep too small' and left no figures, so they are listed as misses (ss_cold at
--45.0, -10.9 and -4.7 dBm, ff, -40 C at -26.4 dBm; ``agc_timestep`` in ``signoff/pending``).
+Of the 160 runs, 157 locked within ±2 dB and within 16 us: the levels lay between -1.28 dB
+(tt, -45.0 dBm) and +1.53 dB (ff, -40 C, -57.4 dBm), and the longest settle was 13.0 us
+(ss_cold, -7.8 dBm). Three runs stopped with 'Timestep too small' and left no figures, so they
+are listed as misses (ss_cold at -29.5, -14.0 and -4.7 dBm; ``agc_timestep`` in
+``signoff/pending``).
+
+The run before, on commit 6eaa9b8 (2/1 um comparator mirror, chgtol 1 pC): 155 of 160 locked
+within -1.27 and +1.43 dB and 11.0 us, four stopped (ss_cold at -45.0, -10.9 and -4.7 dBm, ff,
+-40 C at -26.4 dBm), and tt at -88.4 dBm settled at 18.5 us: locked at code 27 with its reading on
+the -1.25 dB tap, it stepped up after two low windows, the first window after that coarse step
+read 2.6 dB high (review row N1), and the guard held the code below. On ebde106 the same level
+locks at code 28 at 2.5 us.
 
 Earlier runs of the same target: on commit 19ac18b, with the input mute and the 30 uA common-mode
 buffer, 159 of 160 runs locked within -1.02 and +1.40 dB and 11.0 us and one stopped; on the

@@ -89,9 +89,11 @@ schematic, the tone started as FAST falls, commit 6eaa9b8 with that start).
 The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down). The hold
 taps and the overload tap sit at the middle of the reading's spread over the four corners, so the
 detector and threshold error, counted from each comparator's trip point in that bench, stays within
-0.36 dB at both hold taps and 0.15 dB at +6 dB at every corner. The -6 and -14 dB taps only choose
-between one code and three codes up and between three codes and a coarse step, and their error is
-larger (up to 0.76 and 2.3 dB at ss_cold), which costs at most a window in the search.
+0.30 dB at both hold taps and 0.17 dB at +6 dB at every corner (``signoff sim
+benches/blocks/blocks.toml detector_level`` at tt, ss_cold, ss_hot and ff_hot on commit ebde106,
+schematic). The -6 and -14 dB taps only choose between one code and three codes up and between
+three codes and a coarse step, and their error is larger (up to 0.66 and 2.2 dB at ss_cold),
+which costs at most a window in the search.
 
 .. list-table::
    :header-rows: 1
@@ -102,27 +104,33 @@ larger (up to 0.76 and 2.3 dB at ss_cold), which costs at most a window in the s
      - Detector and threshold error, worst corner
    * - CMP5
      - +6 dB
-     - 176.0 mV
-     - 0.15 dB, ff_hot
+     - 176.1 mV
+     - 0.17 dB, ff_hot
    * - CMP4
      - +1.25 dB
-     - 100.1 mV
-     - 0.21 dB, ss_cold
+     - 100.3 mV
+     - 0.14 dB, ss_cold
    * - CMP3
      - -1.25 dB
-     - 74.0 mV
-     - 0.36 dB, ss_cold
+     - 74.2 mV
+     - 0.30 dB, ss_cold
    * - CMP2
      - -6 dB
-     - 41.1 mV
-     - 0.76 dB, ss_cold
+     - 41.3 mV
+     - 0.66 dB, ss_cold
    * - CMP1
      - -14 dB
-     - 14.4 mV
-     - 2.26 dB, ss_cold
+     - 14.6 mV
+     - 2.15 dB, ss_cold
 
-Each comparator (gieva_comp) is a PMOS-input pair into an NMOS mirror, a second gain stage and an
-inverter. It is not clocked, and the logic synchronises its output.
+Each comparator (gieva_comp) is two PMOS-input pairs, one for each hold against the tap, summed
+into an NMOS mirror, then a second gain stage and an inverter. It is not clocked, and the logic
+synchronises its output. Its random offset sets how far the locked level can sit outside the hold
+band, so the mirror and the second stage's device are 2/8 um: at 2 uA that mirror's gm is low
+against the pairs' and its area large, and from the kit's mismatch parameters the comparator's
+offset at its input works out to about 1.2 mV (1.1 mV of it from the 4/1 um pairs) against
+about 2.9 mV with a 2/1 um mirror. The six mismatch samples of the CI at tt, -97 dBm lock within
+-0.18 and +0.36 dB (``doc/agc_corners.rst``).
 
 Search logic
 ------------

@@ -472,8 +472,8 @@ those parts.
        offset moved the reading by up to 1 dB.
      - serious
      - Input filter on the detector, a long OTA pair and mirror and a 1/2 um charger, and the taps
-       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.15,
-       0.36, 0.16 and 0.18 dB at tt, ss_cold, ss_hot and ff_hot on the final tree
+       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.12,
+       0.30, 0.13 and 0.14 dB at tt, ss_cold, ss_hot and ff_hot on commit ebde106
        (``doc/failures.rst``). Under mismatch the comparator's 2/1 um mirror left the level at tt
        only 0.30 dB from the limit (-1.70 dB); with a 2/8 um mirror the six samples at tt hold
        -0.18 to +0.36 dB and six at ff_hot (-29.6 dBm) +0.005 to +0.33 dB, 1.6 dB or more from

@@ -101,7 +101,8 @@ Locked 2.08 dB low at ff_hot between the grid levels (agc, detector_level)
    1/2 um charger brought ff_hot to the same spread. Longer devices still (16/2 and 2/4 um) made
    the OTA too slow and read up to 0.85 dB off, and 1 pF holds left ff_hot at +0.9 dB. The taps
    were then moved 0.37 dB down to the middle of the spread: 0.19 dB worst at the hold taps. After
-   the mute was removed and the bench's tone started as FAST falls, the worst is 0.36 dB (ss_cold).
+   the mute was removed and the bench's tone started as FAST falls, the worst is 0.36 dB (ss_cold),
+   and 0.30 dB with the comparator's 2/8 um mirror.
 
 Settled at 18.5 us at tt, -88.4 dBm (make sweep)
    The loop locked at code 27 (-0.67 dB) with its reading at 73.8 to 74.2 mV, on the 74.0 mV trip
