@@ -94,7 +94,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/gieva.toml`` made by ``.ci/run`` on a clean
-clone of commit 6eaa9b8, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
+clone of commit 540389d, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
 all four places and every other leaf is its transistor schematic; the model row compares the model
 with that same netlist.
 
@@ -132,16 +132,16 @@ with that same netlist.
      - -43.9
      - below -40
    * - locked level against 400 mVpp, six inputs (dB)
-     - -1.01 to +0.69
-     - -0.39 to +0.88
-     - -1.08 to +0.76
+     - -1.07 to +0.69
+     - -0.40 to +0.89
+     - -0.30 to +0.91
      - -0.97 to +0.81
      - within ±2
    * - enable to within 1 dB of final, six inputs (us)
-     - 4.0 to 9.5
-     - 4.0 to 9.0
-     - 2.5 to 9.0
      - 4.0 to 11.0
+     - 5.0 to 9.5
+     - 2.5 to 9.5
+     - 4.0 to 10.0
      - at most 16
    * - fine stage loop phase margin, worst code (deg)
      - 67.6
@@ -182,8 +182,8 @@ with that same netlist.
 
 Supply power at maximum gain is 0.92 mW at tt (row: at most 1.2 mW), and the power-down current
 0.60 uA at ff_hot (row: at most 2 uA). Under mismatch at tt (10 samples of gain, 6 of THD and 6 of
-the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the worst
-locked level -1.70 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
+the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the
+locked levels lie within -0.18 and +0.36 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
 the noise misses its stretch row at every corner; both are printed by every sign-off.
 
 Model and logic
@@ -262,15 +262,17 @@ Vgs over corners (0.57 V at ss_cold, 0.65 V at ff_hot).
 
 Wake-up of the coupling network. The coupling networks (10 pF into 160 kohm in a coarse stage, 2 pF
 into 1 Mohm in the fine stage) settle in microseconds. FAST shorts every Rp for the first 1.5 us
-after enable and for 8 clocks after every change of S or R, and the search reads no window before
-the output has settled after a re-zero. The first coupling capacitor takes the mixer's DC offset
-along at each re-zero, so an offset of up to 10 mV does not move the locked level.
+after enable and for 8 clocks after every change of S or R. Each re-zero leaves every coupling
+capacitor at the tone's value as FAST falls, and the first window after it can read high while
+that step decays (up to 2.6 dB in one sweep run; a known limit below). The first coupling
+capacitor takes the mixer's DC offset along at each re-zero, so an offset of up to 10 mV does not
+move the locked level.
 
 Known limits
 ------------
 
 Open items stand in ``signoff/pending``, among them: a few agc runs outside the sign-off's levels
-stop on a simulator error ('timestep too small', 4 of 160 runs of ``make sweep``), and a reversal guard armed where the band falls between two codes can hold the
+stop on a simulator error ('timestep too small', 3 of 160 runs of ``make sweep``, all at ss_cold); the first window after a re-zero can read high and step the code back, and the reversal guard then holds the lower code (review row N1); and a reversal guard armed where the band falls between two codes can hold the
 lower code while the input drifts down to the -6 dB tap (review row R6). The model's sweep holds
 up to 15 levels at ss_hot 0.01 to 0.16 dB below the band, where a 13 dB coarse stage meets seven
 fine steps (``doc/dynamic_range.rst``).

@@ -80,10 +80,21 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 4253 s (70.9 min)
      - clean clone of commit b775a86 beside the shared folder, exit 0, SIGNOFF PASS gieva and
        gieva_coarse
+   * - ``HOME=(empty) CI=true time -p bash .ci/run``
+     - 829 s
+     - 5098 s (85.0 min)
+     - clean clone of commit 540389d beside the shared folder (2/8 um comparator mirror, agc deck
+       with chgtol 0.1 pC and xtrtol 7), exit 0, SIGNOFF PASS gieva (25 of 25 rows, 3 of 3
+       faults, lock passed) and gieva_coarse; longest run 138 s of wall time (thd, ss_cold),
+       longest agc run 89 s (ss_cold, -3 dBm), read from the run folders' file times
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
      - 160 agc runs at five corners on commit 6eaa9b8, outside CI
+   * - the same
+     - 22.5 min
+     - 173.5 min
+     - 160 agc runs at five corners on the circuits and decks of commit ebde106, outside CI
    * - ``signoff sim benches/blocks/blocks.toml detector_level --corner tt,ss_cold,ss_hot,ff_hot``
      - 120 s
      - 420 s

@@ -40,7 +40,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit 6eaa9b8, and again, with the same figures, on 66572d9. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit 540389d. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
 of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
@@ -52,8 +52,8 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 | largest deviation from the fitted line | gain | 0.13 dB | 0.34 dB, ss_hot | at most 1 dB |
 | -3 dB bandwidth at maximum gain | bw | 9.9 MHz | 7.6 MHz, ss_cold | at least 4 MHz |
 | worst THD at 400 mVpp out, 40 codes | thd | -49.2 dBc | -43.9 dBc, ff_hot | below -40 dBc |
-| locked level against 400 mVpp, six input levels | agc | -1.01 to +0.69 dB | -1.08 dB, ss_hot, -62.25 dBm | within ±2 dB |
-| lock time, six input levels | agc | 9.5 us | 11.0 us, ff_hot, -3 dBm | at most 16 us |
+| locked level against 400 mVpp, six input levels | agc | -1.07 to +0.69 dB | -1.07 dB, tt, -44.75 dBm | within ±2 dB |
+| lock time, six input levels | agc | 11.0 us | 11.0 us, tt, -44.75 dBm | at most 16 us |
 | supply power at maximum gain | power | 0.92 mW | | at most 1.2 mW (tt) |
 | power-down current, supply and VREF | pd | | 0.60 uA, ff_hot | at most 2 uA (ff_hot) |
 | fine stage loop phase margin, worst code | loop_fine | 67.6° | 65.8°, ff_hot | at least 50° |
@@ -67,13 +67,16 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 | OpenROAD flow: violations; worst setup and hold slack, 5% derate | flow | 0; 4.716 ns; 0.119 ns | slow and fast Liberty | 0; at least 0 ns |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
-with a worst locked level of -1.70 dB (sample 4, 0.30 dB from the row's edge) and a worst THD of
--48.7 dBc. The search logic's scenario bench, strong-then-weak relock among them, has no failed
-check. gieva_coarse alone passes DRC, LVS and its 20 MHz bandwidth row
-(`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The whole `.ci/run` took 745 s on 8 cores
-and 72.3 CPU-minutes (699 s and 71.3 on 66572d9), and ended SIGNOFF PASS for both configurations with exit 0
-([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same commit is in [doc/sweep.rst](doc/sweep.rst): 155 of 160 runs at the four corners and at ff, -40 C, 1.32 V locked within ±2 dB and 16 us, one re-locked after a comparator dither and settled at 18.5 us, and 4 stopped on a simulator error that is still open. The detector and its taps, read against the
-output's fundamental with the ADC load in place, are within 0.36 dB at the hold taps at every corner
+with locked levels from -0.18 to +0.36 dB and a worst THD of -48.7 dBc. The search logic's
+scenario bench, strong-then-weak relock among them, has no failed check. gieva_coarse alone passes
+DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
+whole `.ci/run` took 829 s on 8 cores and 85.0 CPU-minutes, longest single run 138 s (thd,
+ss_cold), and ended SIGNOFF PASS for both configurations with exit 0
+([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits and decks is
+in [doc/sweep.rst](doc/sweep.rst): 157 of 160 runs at the four corners and at ff, -40 C, 1.32 V
+locked within ±2 dB (-1.28 to +1.53 dB) and 13.0 us, and 3 at ss_cold stopped on a simulator
+error that is still open. The detector and its taps, read against the output's fundamental with
+the ADC load in place, are within 0.30 dB at the hold taps at every corner
 (`benches/blocks/detector_level.sp`, [doc/design.rst](doc/design.rst)). The model's dynamic-range
 sweep from -105 to +5 dBm is in [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in
 [doc/datasheet.rst](doc/datasheet.rst).
