@@ -4,6 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.} 1400 1150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=PD}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=FAST}
 C {opin.sym} -400 -560 0 0 {name=p3 lab=PDB}
@@ -295,17 +300,35 @@ C {lab_pin.sym} 180 1200 0 0 {name=l212 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 220 1230 0 0 {name=l213 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {VBN: 60 um route,
+30 um of strips and
+gate rows, about 18 fF} 415 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1170 0 0 {name=l215 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 400 1230 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C3 model=cparasitic C=80f spiceprefix=X}
+T {VBP: 270 um route,
+16 mirror gate rows
+and drains, 140 um,
+about 80 fF} 615 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1170 0 0 {name=l217 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 600 1230 0 0 {name=l218 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {RS: 16 um route,
+source strips of M6,
+14 um, about 7 fF} 815 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1170 0 0 {name=l219 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 800 1230 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C5 model=cparasitic C=45f spiceprefix=X}
+T {VH: 160 um route,
+sources of 16 mirrors
+and M11, 75 um,
+about 45 fF} 1015 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1170 0 0 {name=l221 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 1000 1230 0 0 {name=l222 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {X: 30 um route,
+6 um of strips, C1
+bottom plate 2 fF,
+about 8 fF} 1215 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1170 0 0 {name=l223 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1200 1230 0 0 {name=l224 sig_type=std_logic lab=VSS}

@@ -4,6 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.} 240 -600 0 0 0.2 0.2 {}
 N 620 -600 620 -570 {lab=VDD}
 N -400 -600 620 -600 {lab=VDD}
 N 620 -510 620 -480 {lab=VH}
@@ -105,12 +110,21 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6
 T {2.4 pF, dominant pole
 and decoupling of VCM} 1020 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 560 -330 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {D1: 45 um route,
+34 um of strips and
+gate rows, 18 fF} 575 -355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -300 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 -210 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 -210 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {T: 40 um route,
+drains of M4 and
+sources of the pair,
+48 um, about 23 fF} 735 -235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -180 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 360 -450 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {VH: 24 um route,
+21 um of strips,
+about 11 fF} 375 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 -420 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {wire loads} 240 -530 0 0 0.2 0.2 {}
 C {lab_wire.sym} 540 -480 0 0 {name=l20 sig_type=std_logic lab=VH}
 C {lab_wire.sym} 640 -420 0 0 {name=l21 sig_type=std_logic lab=D1}
 C {lab_wire.sym} 540 -240 0 0 {name=l22 sig_type=std_logic lab=T}

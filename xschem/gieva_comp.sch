@@ -4,6 +4,14 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.
+A well tied to a source adds 0.07 fF/um2 and 0.47 fF/um of edge
+to the substrate (ngspice/models/diodes.lib, ddnwpsub), about
+0.6 of that at 0.8 V.} 1150 -660 0 0 0.2 0.2 {}
 T {Level comparator: OUT high while the mean of INA and INB is above REF} -400 -560 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -480 0 0 {name=p1 lab=INA}
 C {ipin.sym} -400 -470 0 0 {name=p9 lab=INB}
@@ -98,17 +106,34 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l57 lab=OUT}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 lab=Y}
 C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1020 -200 0 0 {name=l60 lab=VSS}
-T {wire loads} 1150 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 -450 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1150 -450 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+T {X: 55 um route,
+drains and the
+2/8 um gate row
+of MN4, 29 um,
+about 17 fF} 1162 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 -480 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 1150 -420 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1250 -450 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {Y: 45 um route,
+12 um of strips
+and gate rows,
+about 9 fF} 1262 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1250 -480 0 0 {name=l63 lab=Y}
 C {lab_pin.sym} 1250 -420 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1350 -450 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1350 -450 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {TA: 20 um route,
+10 um of strips,
+wells of MP2 and
+MP3 12 fF,
+about 18 fF} 1362 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1350 -480 0 0 {name=l65 lab=TA}
 C {lab_pin.sym} 1350 -420 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1450 -450 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {OUT: 150 um to
+the logic, 2 um
+of strips,
+about 16 fF} 1462 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1450 -480 0 0 {name=l67 lab=OUT}
 C {lab_pin.sym} 1450 -420 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -600 0 0 {name=MP7 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,6 +151,9 @@ C {lab_pin.sym} 570 -680 0 0 {name=l77 lab=TB}
 C {lab_pin.sym} 530 -650 0 0 {name=l78 lab=REF}
 C {lab_pin.sym} 570 -620 0 0 {name=l79 lab=X}
 C {lab_pin.sym} 570 -650 0 0 {name=l80 lab=TB}
-C {sg13g2_pr/cap_cpara.sym} 1550 -450 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1550 -450 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {TB: as TA, with
+MP8 and MP9,
+about 18 fF} 1562 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1550 -480 0 0 {name=l81 lab=TB}
 C {lab_pin.sym} 1550 -420 0 0 {name=l82 lab=VSS}

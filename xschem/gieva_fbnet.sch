@@ -4,6 +4,14 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.
+A well tied to a source adds 0.07 fF/um2 and 0.47 fF/um of edge
+to the substrate (ngspice/models/diodes.lib, ddnwpsub), about
+0.6 of that at 0.8 V.} 0 -820 0 0 0.2 0.2 {}
 T {gieva_fbnet: input followers and tapped feedback strings of the fine stage} 0 -860 0 0 0.4 0.4 {}
 C {ipin.sym} 0 30 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 1010 0 0 {name=p2 lab=INN}
@@ -311,6 +319,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 90 0 0 {name=M30 l=0.5u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 420 90 0 0 {name=l1 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 460 90 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 560 60 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {GP: 80 um route, 16 um of
+strips and gate row, top
+plate lead 2 fF, about 16 fF.
+C3 is to be drawn with its
+top plate on GP, as in
+gieva_coarse. Its bottom
+plate would add 13 fF here.} 540 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 90 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 30 0 0 {name=M11 l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 120 0 0 {name=l4 sig_type=std_logic lab=VG}
@@ -326,6 +341,10 @@ C {lab_pin.sym} 720 -150 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -180 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 720 -105 0 0 {name=l13 sig_type=std_logic lab=HP}
 C {sg13g2_pr/cap_cpara.sym} 800 30 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+T {BP: 30 um route,
+26 um of strips,
+well of M11 9 fF,
+about 22 fF} 780 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 60 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 960 0 3 1 {name=R3 w=1e-6 l=2.919e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1160 0 3 1 {name=R4 w=1e-6 l=7.987e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -394,6 +413,9 @@ C {lab_pin.sym} 2120 -450 0 0 {name=l55 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2160 -450 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 2160 -350 0 0 {name=l57 sig_type=std_logic lab=BP0}
 C {sg13g2_pr/cap_cpara.sym} 2560 -480 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+T {SUMP: 80 um to the OTA
+pair, its gate row and
+strips 13 um, about 13 fF} 2540 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2560 -450 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 1010 3 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 220 1070 0 0 {name=R2 w=0.5e-6 l=169e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
@@ -401,6 +423,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 1070 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model
 C {lab_pin.sym} 420 1070 0 0 {name=l59 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 460 1070 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 560 1040 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {GN: as GP,
+about 16 fF} 540 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 1070 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1010 0 0 {name=M14 l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 1100 0 0 {name=l62 sig_type=std_logic lab=VG}
@@ -416,6 +440,8 @@ C {lab_pin.sym} 720 830 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 800 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 720 875 0 0 {name=l71 sig_type=std_logic lab=HN}
 C {sg13g2_pr/cap_cpara.sym} 800 1010 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+T {BN: as BP,
+about 22 fF} 780 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1040 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 960 980 3 0 {name=R12 w=1e-6 l=2.919e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1160 980 3 0 {name=R13 w=1e-6 l=7.987e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -484,6 +510,8 @@ C {lab_pin.sym} 2120 1430 0 0 {name=l113 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2160 1430 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 2160 1330 0 0 {name=l115 sig_type=std_logic lab=BN0}
 C {sg13g2_pr/cap_cpara.sym} 2560 1520 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
+T {SUMN: as SUMP,
+about 13 fF} 2540 1560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2560 1550 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 550 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 0 {name=l117 sig_type=std_logic lab=PD}
@@ -532,6 +560,10 @@ C {lab_pin.sym} 1260 580 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1380 550 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 580 0 1 {name=l149 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1480 550 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+T {VG: 230 um route
+over both inputs,
+19 um of strips,
+about 32 fF} 1460 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 580 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 370 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l151 sig_type=std_logic lab=PD}
@@ -545,7 +577,11 @@ C {lab_pin.sym} 1660 580 0 1 {name=l156 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1660 610 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1660 415 0 0 {name=l158 sig_type=std_logic lab=RH}
 C {lab_wire.sym} 1160 520 0 0 {name=l159 sig_type=std_logic lab=VG}
-C {sg13g2_pr/cap_cpara.sym} 1800 550 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 550 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
+T {SR: 27 um route,
+13 um of strips,
+well of M17 7 fF,
+about 15 fF} 1780 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 580 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 520 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 520 0 1 {name=l161 sig_type=std_logic lab=VSS}
@@ -577,6 +613,9 @@ C {lab_pin.sym} 1800 340 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1900 310 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 340 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 310 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+T {Y: 45 um route,
+10 um of strips,
+about 9 fF} 1980 355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 340 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1260 280 0 0 {name=l182 sig_type=std_logic lab=Y}
 C {sg13g2_pr/rhigh.sym} 2760 440 0 0 {name=R22 w=0.5e-6 l=41.8e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
@@ -616,8 +655,6 @@ T {snap switch, gates near 0.2 V need NMOS;
 small, because its channel charge lands
 on GP at release and the 1 Mohm return
 takes 3 us to drain it} 330 140 0 0 0.2 0.2 {}
-T {wire load} 540 100 0 0 0.2 0.2 {}
-T {wire load} 780 70 0 0 0.2 0.2 {}
 T {header} 620 -160 0 1 0.2 0.2 {}
 T {buffer source, 4 units, 23 uA} 620 -70 0 1 0.2 0.2 {}
 T {follower, body on source
@@ -626,10 +663,6 @@ T {input leg, buffer Ro included} 900 140 0 0 0.2 0.2 {}
 T {feedback leg} 2530 140 0 0 0.2 0.2 {}
 T {tap switch, carries
 no DC current} 2480 -70 0 0 0.2 0.2 {}
-T {wire load} 2540 -440 0 0 0.2 0.2 {}
-T {wire load} 540 1080 0 0 0.2 0.2 {}
-T {wire load} 780 1050 0 0 0.2 0.2 {}
-T {wire load} 2540 1560 0 0 0.2 0.2 {}
 T {inverter} 395 -695 0 0 0.2 0.2 {}
 T {bias gate to VSS in PD} 60 610 0 0 0.2 0.2 {}
 T {IB diode,
@@ -653,16 +686,13 @@ T {gate bias to
 VSS in PD} 1210 595 0 0 0.2 0.2 {}
 T {holds VG
 during the snap} 1350 595 0 0 0.2 0.2 {}
-T {wire load} 1460 595 0 0 0.2 0.2 {}
 T {header} 1580 365 0 1 0.2 0.2 {}
 T {replica source, 5 uA} 1580 455 0 1 0.2 0.2 {}
 T {replica follower at the
 buffer current density} 1600 640 0 0 0.2 0.2 {}
-T {wire load} 1780 595 0 0 0.2 0.2 {}
 T {off in PD} 1760 355 0 0 0.2 0.2 {}
 T {servo
 dominant pole} 1875 355 0 0 0.2 0.2 {}
-T {wire load} 1980 355 0 0 0.2 0.2 {}
 T {servo pair, holds SR
 at the output CM} 2420 535 0 0 0.2 0.2 {}
 T {mirror load} 2330 345 0 0 0.2 0.2 {}

@@ -4,6 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.} 0 -640 0 0 0.2 0.2 {}
 T {gieva_ota: two-stage fully differential Miller OTA} 0 -680 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -370 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -320 0 0 {name=p2 lab=INN}
@@ -15,8 +20,11 @@ C {ipin.sym} 0 -500 0 0 {name=p7 lab=PD}
 C {ipin.sym} 0 -470 0 0 {name=p8 lab=PDB}
 C {iopin.sym} 0 -560 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 0 210 0 1 {name=p10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 60 60 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-T {wire load} 70 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 60 0 0 {name=C12 model=cparasitic C=90f spiceprefix=X}
+T {IB: 300 um from gieva_bias
+at 0.1 fF/um, 150 um here,
+gate rows of the sinks and
+tails 115 um, about 90 fF} 70 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 60 0 0 {name=l1 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 240 60 0 1 {name=l2 sig_type=std_logic lab=VSS}
@@ -68,8 +76,10 @@ T {CMFB diode,
 T {loads off
 in PD} 1225 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1240 -105 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+T {CMC: 57 um route,
+35 um of strips and
+gate rows, about 20 fF} 1250 -65 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 -75 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {wire load} 1250 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=M8 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -500 0 0 {name=M9 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -103,8 +113,10 @@ C {lab_pin.sym} 1690 150 0 0 {name=l38 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1730 150 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {footer} 1810 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 -260 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+T {TAIL: 29 um route,
+pair sources 34 um,
+about 17 fF} 1650 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1640 -230 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {wire load} 1650 -220 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1580 -420 0 0 {name=l41 sig_type=std_logic lab=X1P}
 C {lab_wire.sym} 1880 -450 0 0 {name=l42 sig_type=std_logic lab=X1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 60 0 0 {name=M28 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -118,8 +130,11 @@ T {start-up bleed, 0.6 uA: pulls
 X1 down when a low input CM
 starves the tail} 2040 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 -390 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {X1P: 70 um route,
+32 um of strips and
+the M12 gate row,
+about 20 fF} 2150 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2140 -360 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {wire load} 2150 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -500 0 0 {name=M26 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -390 0 0 {name=M12 l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 60 0 0 {name=M14 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -166,14 +181,20 @@ T {Miller cap, sets
 GBW with the
 pair gm} 2420 -235 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 -420 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {X1N: as X1P,
+about 20 fF} 2810 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 -390 0 1 {name=l69 sig_type=std_logic lab=VSS}
-T {wire load} 2810 -375 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 -120 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2700 -120 0 0 {name=C10 model=cparasitic C=50f spiceprefix=X}
+T {OUTP: 55 um here and
+250 um to the strings,
+detector and pin, 32 um
+of strips, C1 bottom
+plate 3 fF, about 50 fF} 2710 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 -90 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {wire load} 2710 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3190 40 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3190 40 0 0 {name=C11 model=cparasitic C=50f spiceprefix=X}
+T {OUTN: as OUTP,
+about 50 fF} 3200 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3190 70 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {wire load} 3200 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3300 -120 0 0 {name=R3 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 3300 -20 2 1 {name=R4 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3440 -120 0 0 {name=C3 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
@@ -183,9 +204,12 @@ T {CM sense, 150 k keeps
 the output load light} 3250 -200 0 0 0.2 0.2 {}
 T {bypass, lead in
 the CM loop} 3420 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3560 -40 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3560 -40 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
+T {CMS: 83 um route,
+9 um of strips, C3
+and C4 bottom plates
+1.5 fF, about 13 fF} 3575 -15 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3560 -10 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {wire load} 3575 -15 0 0 0.2 0.2 {}
 N 0 -560 1420 -560 {lab=VDD}
 N 1420 -560 1580 -560 {lab=VDD}
 N 1580 -560 1880 -560 {lab=VDD}

@@ -4,6 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads at the scale of the drawn gieva_coarse. Route at
+0.1 fF/um (0.2 um Metal2 over field is 0.073 fF/um in the kit's
+magic/ihp-sg13g2-extract.tech) and contact strips and gate rows
+at 0.4 fF/um, as gieva_coarse extracts. Gates and junctions are
+in the device models. A value within 2x of its estimate stays.} 1300 -840 0 0 0.2 0.2 {}
 T {Active peak detector: PKP and PKN hold the peaks of OUTP and OUTN above VM, so their mean ignores a differential offset} -400 -760 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -680 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} -400 -660 0 0 {name=p2 lab=OUTN}
@@ -149,20 +154,36 @@ C {lab_pin.sym} 1170 -530 0 0 {name=l95 lab=PKP}
 C {lab_pin.sym} 1130 -500 0 0 {name=l96 lab=PKRST}
 C {lab_pin.sym} 1170 -470 0 0 {name=l97 lab=VM}
 C {lab_pin.sym} 1170 -500 0 0 {name=l98 lab=VSS}
-T {wire loads} 1300 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -650 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {DP: 90 um route,
+14 um of strips
+and gate row,
+about 15 fF} 1312 -675 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -680 0 0 {name=l99 lab=DP}
 C {lab_pin.sym} 1300 -620 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 -650 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {DN: as DP,
+about 15 fF} 1412 -675 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -680 0 0 {name=l101 lab=DN}
 C {lab_pin.sym} 1400 -620 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 -500 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {XA: 40 um route,
+14 um of strips
+and gate row,
+about 10 fF} 1312 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -530 0 0 {name=l103 lab=XA}
 C {lab_pin.sym} 1300 -470 0 0 {name=l104 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 -500 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+T {XB: as XA,
+about 10 fF} 1412 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -530 0 0 {name=l105 lab=XB}
 C {lab_pin.sym} 1400 -470 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -500 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 -500 0 0 {name=C5 model=cparasitic C=65f spiceprefix=X}
+T {PKP: 380 um to
+and along the five
+comparators, 40 um
+here, gate rows
+56 um, about 65 fF} 1512 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -530 0 0 {name=l107 lab=PKP}
 C {lab_pin.sym} 1500 -470 0 0 {name=l108 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1250 -650 0 0 {name=CPKN model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
@@ -173,7 +194,9 @@ C {lab_pin.sym} 1270 -430 0 0 {name=l111 lab=PKN}
 C {lab_pin.sym} 1230 -400 0 0 {name=l112 lab=PKRST}
 C {lab_pin.sym} 1270 -370 0 0 {name=l113 lab=VM}
 C {lab_pin.sym} 1270 -400 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C6 model=cparasitic C=65f spiceprefix=X}
+T {PKN: as PKP,
+about 65 fF} 1612 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -530 0 0 {name=l115 lab=PKN}
 C {lab_pin.sym} 1600 -470 0 0 {name=l116 lab=VSS}
 T {input filter: 10 kohm and 1 pF, 16 MHz. Takes the ADC's sampling spikes off the output before the detector can hold them, at 0.03 dB of the 2 MHz tone} 1800 -760 0 0 0.2 0.2 {}

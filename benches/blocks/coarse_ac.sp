@@ -32,7 +32,27 @@ Rsn srcn inn 500
 Xdut inp inn o1p o1n vcm s fastb ib1 pd pdb vdd 0 gieva_coarse
 Xload o1p o1n o2p o2n vcm s fastb ib2 pd pdb vdd 0 gieva_coarse
 
+* Rf and RL alone, for gm Rf at the corner
+Xrf rf_top 0 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
+Xrl rl_top 0 0 rppd w=1e-6 l=71.5e-6 m=1 b=0
+Vrf rf_top 0 1
+Vrl rl_top 0 1
+
 .control
+op
+let gm = @n.xdut.xm3.nsg13_lv_nmos[gm]
+let gds_pair = @n.xdut.xm3.nsg13_lv_nmos[gds]
+let gds_load = @n.xdut.xm13.nsg13_lv_pmos[gds]
+let id_pair = @n.xdut.xm3.nsg13_lv_nmos[ids]
+let rf = -1 / i(vrf)
+let rl = -1 / i(vrl)
+let gm_rf = gm * rf
+let gm_id = gm / id_pair
+let ro_share = (gds_pair + gds_load) / (gds_pair + gds_load + 1 / rl)
+echo "gm_rf = $&gm_rf"
+echo "gm_id = $&gm_id"
+echo "ro_share = $&ro_share"
+echo "rl_ohm = $&rl"
 save o1p o1n
 ac dec 40 10k 1g
 let g = vdb(o1p, o1n)
