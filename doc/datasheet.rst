@@ -167,6 +167,18 @@ with that same netlist.
      - 1.52
      - 1.52
      - at most 2
+   * - bias outputs alone to within 2%, worst event (us)
+     - 0.24
+     - 0.29
+     - 0.27
+     - 0.22
+     -
+   * - VCM alone to within 2%, worst event (us)
+     - 0.06
+     - 1.07
+     - 1.52
+     - 0.39
+     -
    * - input noise at 2 MHz, estimated from .noise (nV/rtHz)
      - 20.0
      - 17.6
@@ -184,7 +196,14 @@ Supply power at maximum gain is 0.92 mW at tt (row: at most 1.2 mW), and the pow
 0.60 uA at ff_hot (row: at most 2 uA). Under mismatch at tt (10 samples of gain, 6 of THD and 6 of
 the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the
 locked levels lie within -0.18 and +0.36 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
-the noise misses its stretch row at every corner; both are printed by every sign-off.
+the noise misses its stretch row at every corner; both are printed by every sign-off. The start-up
+events are a 1 us and a 100 us supply ramp with PD low and a PD pulse after each.
+
+The mixer sees a differential input impedance at 2 MHz of 401 kohm in parallel with 99 fF at tt
+and maximum gain (49 fF at code 0), and 266 to 576 kohm with 92 to 112 fF over the four corners
+(``benches/blocks/input_z.sp``, schematic, commit 0ed9f51; the drawn first stage adds about 32 fF,
+worked out by hand from its extracted netlist). During a re-zero (FAST high) it falls to 30 to
+113 kohm with 3.5 to 4.9 pF, and in power-down it is 261 to 574 kohm with 41 to 61 fF.
 
 Model and logic
 ---------------

@@ -62,6 +62,68 @@ each string and connects it to the OTA input, so the selecting switches carry no
 resistance does not enter the gain. The OTA (gieva_ota) is a two-stage Miller amplifier with an NMOS
 input pair, a nulling resistor and common-mode feedback to VREF.
 
+Noise
+-----
+
+Nearly all of the input noise at maximum gain comes from the first coarse stage, and most of that
+from its PMOS loads, whose noise current refers to the input through Rf + 1/gm. The noise bench
+prints each group's share of the output noise power at 2 MHz (``signoff sim signoff/gieva.toml
+noise``, the first stage extracted and every other leaf schematic, commit 0ed9f51 and the noise
+bench after it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - first stage, PMOS loads
+     - 59.9%
+     - 59.6%
+     - 60.0%
+     - 59.4%
+   * - first stage, Rf
+     - 11.3%
+     - 12.3%
+     - 11.1%
+     - 10.1%
+   * - first stage, tails
+     - 9.5%
+     - 8.0%
+     - 8.4%
+     - 9.6%
+   * - first stage, pair
+     - 8.3%
+     - 9.6%
+     - 8.8%
+     - 7.4%
+   * - first stage, Rp, RL and the rest
+     - 6.7%
+     - 6.2%
+     - 6.4%
+     - 8.7%
+   * - second coarse stage
+     - 4.2%
+     - 4.1%
+     - 5.1%
+     - 4.6%
+   * - the rest of the channel
+     - 0.2%
+     - 0.2%
+     - 0.3%
+     - 0.2%
+   * - input noise (nV/rtHz)
+     - 20.0
+     - 17.6
+     - 23.5
+     - 22.2
+
+The groups are picked by the nets that each device touches, so the extracted stage, whose fingers
+and resistor segments are devices of their own, splits the same way as its schematic, and the
+bench fails if a group matches nothing or the shares miss 100% by more than 1%.
+
 Level detection
 ---------------
 

@@ -437,9 +437,8 @@ Review of the signed-off channel
 
 The signed-off tree was read again from its netlists, a clean-clone CI run and agc runs between the
 grid levels and at the crossings, with each window's code, comparator word and holds saved. The
-rows below are those of that reading that this part of the work answers. The coarse stage's rows
-(H1 to H4, H9, H10), the logic's (H6 to H8) and the integrator's views (H11) follow with the work on
-those parts.
+rows below are those of that reading answered so far. The coarse stage's rows (H1 to H3, H9),
+the logic's (H6 to H8) and the integrator's views (H11) follow with the work on those parts.
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +449,20 @@ those parts.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - H4
+     - The start-up row read the FAST window (1.52 us at every corner), not the bias, and the
+       bias one-shot has no second trigger after enable.
+     - moderate
+     - The start-up bench prints the bias outputs and VCM on their own for every event
+       (``startup.bias_us``, ``startup.vcm_us``), and adds a 100 us supply ramp with PD low and
+       a PD pulse after it. An output that ends below 1 uA, or a node that ends away from its
+       level after the first ramp, counts as never settled. The bias settles within 0.29 us of
+       every event at every corner; VCM takes 1.52 us at ss_hot (its step at the FAST release)
+       and 1.07 us after the fast ramp at ss_cold (``startup_vcm`` in ``signoff/pending``).
+       Only PD or a rising supply sets the flag, so a bias that collapses while enabled is not
+       restarted; a weak always-on pull-up on the flag node is proposed, not built
+       (``bias_retrigger``).
+     - ``startup`` at four corners in CI
    * - H5
      - Every bench drove the ADC sampling switch's gate at a fixed 1.9 V, where a bootstrapped
        switch holds its gate one supply above the sampled node.
@@ -458,6 +471,19 @@ those parts.
        follow their own side plus VDD in track. The loop, start-up and model block benches keep a
        1.9 V gate in track, which is the same level at the output's common mode.
      - ``bw``, ``thd``, ``agc`` and the rest of the sign-off in the final CI run
+   * - H10
+     - The wire-load capacitors of 5 to 20 fF in gieva_bias, gieva_cmbuf, gieva_comp,
+       gieva_ota, gieva_peak and gieva_fbnet had no stated basis; against the extraction of the
+       drawn gieva_coarse, 13 of the 35 were 2 to 8 times low (VBP 80 fF, the OTA's IB 90 fF,
+       PKP and PKN 65 fF), and wells tied to a source were not counted.
+     - moderate
+     - Each wire load states its route and its contact strips and gate rows, at 0.1 fF/um of
+       route (the kit's Magic extraction rules) and 0.4 fF/um of strip (fitted on the extracted
+       gieva_coarse); a well tied to a source is counted from the kit's diode model. Values more
+       than 2 times from the estimate were changed. The input impedance that the mixer sees is
+       measured by ``benches/blocks/input_z.sp`` (datasheet).
+     - ``loop_fine``, ``loop_buf``, ``bw``, ``startup`` and the rest of the sign-off; the
+       detector block bench at four corners (outside CI)
    * - H12
      - xschem printed "Tcl_AppInit() error" with another kit's paths, because the kit's xschemrc
        reads the machine's PDK variable, and "create_tmpdir() failed" when two runs started

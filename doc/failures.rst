@@ -136,6 +136,21 @@ Locked 1.70 dB low under mismatch at tt (agc)
    pin_dbm=-97 --samples 6``, schematic). At ff_hot six samples at -29.6 dBm hold code 15 at
    +0.005 to +0.33 dB.
 
+VCM outside 2% after the FAST release (startup, ss_hot and ss_cold)
+   The bias outputs settle within 0.29 us of every event at every corner, but VCM, judged on its
+   own, takes 1.52 us at ss_hot and 1.07 us after the 1 us ramp at ss_cold against 1 us. At
+   ss_hot the FAST switches' channel charge lifts VCM by 14.2 to 14.4 mV when FAST falls, against
+   a 2% band of 12.0 mV, and the buffer pulls it back within 20 ns. At ss_cold VCM sags while the
+   buffer charges the coarse stages' 80 pF of coupling capacitance through the FAST switches.
+   The start-up row's 2 us is met. More decoupling on VCM, or a larger buffer tail while FAST is
+   high, would meet 1 us; neither is simulated (``startup_vcm`` in ``signoff/pending``).
+
+Wire loads 2 to 8 times low (H10)
+   Measured against the drawn stage's extraction, the bias lines, the detector holds' route to
+   the comparators and the OTA outputs were 2 to 8 times low, and wells tied to a source had not
+   been counted. With the values raised the fine stage's common-mode margin fell from 70.6 to
+   67.8 degrees at ff_hot, and the other rows checked moved by 0.4 degrees or less.
+
 Benches
 -------
 
