@@ -479,9 +479,11 @@ the logic's (H6 to H8) and the integrator's views (H11) follow with the work on 
      - moderate
      - Each wire load states its route and its contact strips and gate rows, at 0.1 fF/um of
        route (the kit's Magic extraction rules) and 0.4 fF/um of strip (fitted on the extracted
-       gieva_coarse); a well tied to a source is counted from the kit's diode model. Values more
-       than 2 times from the estimate were changed. The input impedance that the mixer sees is
-       measured by ``benches/blocks/input_z.sp`` (datasheet).
+       gieva_coarse); a well tied to a source is counted from the kit's diode model. With the 13
+       values raised to their estimates the rows held (the fine stage's common-mode margin 67.8
+       degrees at ff_hot) but the sign-off lost one agc run to the simulator stop of H14, so the
+       values stay as signed off for now (``wireload_values`` in ``signoff/pending``). The input
+       impedance that the mixer sees is measured by ``benches/blocks/input_z.sp`` (datasheet).
      - ``loop_fine``, ``loop_buf``, ``bw``, ``startup`` and the rest of the sign-off; the
        detector block bench at four corners (outside CI)
    * - H12

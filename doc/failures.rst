@@ -149,7 +149,10 @@ Wire loads 2 to 8 times low (H10)
    Measured against the drawn stage's extraction, the bias lines, the detector holds' route to
    the comparators and the OTA outputs were 2 to 8 times low, and wells tied to a source had not
    been counted. With the values raised the fine stage's common-mode margin fell from 70.6 to
-   67.8 degrees at ff_hot, and the other rows checked moved by 0.4 degrees or less.
+   67.8 degrees at ff_hot, and the other rows checked moved by 0.4 degrees or less, but in the CI
+   run of 50b4c86 the agc run at ss_cold, -26.5 dBm, stopped on 'timestep too small' at 5.87 us.
+   The values are back at the signed-off ones, with the estimates beside them, until the stop is
+   understood.
 
 Benches
 -------

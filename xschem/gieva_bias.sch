@@ -305,7 +305,7 @@ T {VBN: 60 um route,
 gate rows, about 18 fF} 415 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1170 0 0 {name=l215 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 400 1230 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C3 model=cparasitic C=80f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 T {VBP: 270 um route,
 16 mirror gate rows
 and drains, 140 um,
@@ -318,7 +318,7 @@ source strips of M6,
 14 um, about 7 fF} 815 1175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1170 0 0 {name=l219 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 800 1230 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C5 model=cparasitic C=45f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 T {VH: 160 um route,
 sources of 16 mirrors
 and M11, 75 um,

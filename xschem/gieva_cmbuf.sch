@@ -114,7 +114,7 @@ T {D1: 45 um route,
 34 um of strips and
 gate rows, 18 fF} 575 -355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -300 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 -210 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 -210 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 T {T: 40 um route,
 drains of M4 and
 sources of the pair,

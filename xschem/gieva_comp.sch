@@ -106,7 +106,7 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l57 lab=OUT}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 lab=Y}
 C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1020 -200 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1150 -450 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1150 -450 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 T {X: 55 um route,
 drains and the
 2/8 um gate row
@@ -121,7 +121,7 @@ and gate rows,
 about 9 fF} 1262 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1250 -480 0 0 {name=l63 lab=Y}
 C {lab_pin.sym} 1250 -420 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1350 -450 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1350 -450 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 T {TA: 20 um route,
 10 um of strips,
 wells of MP2 and
@@ -151,7 +151,7 @@ C {lab_pin.sym} 570 -680 0 0 {name=l77 lab=TB}
 C {lab_pin.sym} 530 -650 0 0 {name=l78 lab=REF}
 C {lab_pin.sym} 570 -620 0 0 {name=l79 lab=X}
 C {lab_pin.sym} 570 -650 0 0 {name=l80 lab=TB}
-C {sg13g2_pr/cap_cpara.sym} 1550 -450 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1550 -450 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 T {TB: as TA, with
 MP8 and MP9,
 about 18 fF} 1562 -475 0 0 0.2 0.2 {}

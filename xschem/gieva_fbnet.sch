@@ -577,7 +577,7 @@ C {lab_pin.sym} 1660 580 0 1 {name=l156 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1660 610 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1660 415 0 0 {name=l158 sig_type=std_logic lab=RH}
 C {lab_wire.sym} 1160 520 0 0 {name=l159 sig_type=std_logic lab=VG}
-C {sg13g2_pr/cap_cpara.sym} 1800 550 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 550 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
 T {SR: 27 um route,
 13 um of strips,
 well of M17 7 fF,

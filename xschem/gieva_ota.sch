@@ -20,7 +20,7 @@ C {ipin.sym} 0 -500 0 0 {name=p7 lab=PD}
 C {ipin.sym} 0 -470 0 0 {name=p8 lab=PDB}
 C {iopin.sym} 0 -560 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 0 210 0 1 {name=p10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 60 60 0 0 {name=C12 model=cparasitic C=90f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 60 60 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
 T {IB: 300 um from gieva_bias
 at 0.1 fF/um, 150 um here,
 gate rows of the sinks and
@@ -184,14 +184,14 @@ C {sg13g2_pr/cap_cpara.sym} 2800 -420 0 0 {name=C6 model=cparasitic C=10f spicep
 T {X1N: as X1P,
 about 20 fF} 2810 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2800 -390 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 -120 0 0 {name=C10 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2700 -120 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
 T {OUTP: 55 um here and
 250 um to the strings,
 detector and pin, 32 um
 of strips, C1 bottom
 plate 3 fF, about 50 fF} 2710 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 -90 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3190 40 0 0 {name=C11 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3190 40 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
 T {OUTN: as OUTP,
 about 50 fF} 3200 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3190 70 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -204,7 +204,7 @@ T {CM sense, 150 k keeps
 the output load light} 3250 -200 0 0 0.2 0.2 {}
 T {bypass, lead in
 the CM loop} 3420 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3560 -40 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3560 -40 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 T {CMS: 83 um route,
 9 um of strips, C3
 and C4 bottom plates

@@ -178,7 +178,7 @@ T {XB: as XA,
 about 10 fF} 1412 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -530 0 0 {name=l105 lab=XB}
 C {lab_pin.sym} 1400 -470 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -500 0 0 {name=C5 model=cparasitic C=65f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 -500 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 T {PKP: 380 um to
 and along the five
 comparators, 40 um
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1270 -430 0 0 {name=l111 lab=PKN}
 C {lab_pin.sym} 1230 -400 0 0 {name=l112 lab=PKRST}
 C {lab_pin.sym} 1270 -370 0 0 {name=l113 lab=VM}
 C {lab_pin.sym} 1270 -400 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C6 model=cparasitic C=65f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
 T {PKN: as PKP,
 about 65 fF} 1612 -525 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -530 0 0 {name=l115 lab=PKN}
