@@ -87,6 +87,13 @@ below were read from ``time -p`` around the named command on this project's 8-co
        with chgtol 0.1 pC and xtrtol 7), exit 0, SIGNOFF PASS gieva (25 of 25 rows, 3 of 3
        faults, lock passed) and gieva_coarse; longest run 138 s of wall time (thd, ss_cold),
        longest agc run 89 s (ss_cold, -3 dBm), read from the run folders' file times
+   * - ``HOME=(empty) CI=true time -p bash .ci/run``
+     - not finished
+     - not read
+     - clean clone of commit 50b4c86 (wire loads raised, new start-up and noise benches): the
+       spec item of gieva failed, 23 of 25 rows, because the agc run at ss_cold, -26.5 dBm,
+       stopped on 'timestep too small'; the run was cut off after that, in its gieva_coarse
+       part, when its clone was removed
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
