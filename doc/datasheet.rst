@@ -197,7 +197,9 @@ Supply power at maximum gain is 0.92 mW at tt (row: at most 1.2 mW), and the pow
 the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the
 locked levels lie within -0.18 and +0.36 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
 the noise misses its stretch row at every corner; both are printed by every sign-off. The start-up
-events are a 1 us and a 100 us supply ramp with PD low and a PD pulse after each.
+events are a 1 us and a 100 us supply ramp with PD low and a PD pulse after each. The rows for the
+bias outputs and VCM alone come from ``signoff sim signoff/gieva.toml startup`` at the four corners
+with the 13 wire loads raised that are now back at their signed-off values, not from that CI run.
 
 The mixer sees a differential input impedance at 2 MHz of 401 kohm in parallel with 99 fF at tt
 and maximum gain (49 fF at code 0), and 266 to 576 kohm with 92 to 112 fF over the four corners
