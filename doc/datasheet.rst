@@ -168,16 +168,16 @@ with that same netlist.
      - 1.52
      - at most 2
    * - bias outputs alone to within 2%, worst event (us)
-     - 0.24
-     - 0.29
+     - 0.23
      - 0.27
-     - 0.22
+     - 0.26
+     - 0.20
      -
    * - VCM alone to within 2%, worst event (us)
      - 0.06
-     - 1.07
+     - 1.13
      - 1.52
-     - 0.39
+     - 0.37
      -
    * - input noise at 2 MHz, estimated from .noise (nV/rtHz)
      - 20.0
@@ -198,8 +198,8 @@ the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7
 locked levels lie within -0.18 and +0.36 dB. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
 the noise misses its stretch row at every corner; both are printed by every sign-off. The start-up
 events are a 1 us and a 100 us supply ramp with PD low and a PD pulse after each. The rows for the
-bias outputs and VCM alone come from ``signoff sim signoff/gieva.toml startup`` at the four corners
-with the 13 wire loads raised that are now back at their signed-off values, not from that CI run.
+bias outputs and VCM alone are printed by the same start-up runs of the clean-clone CI of 8837e2f;
+every other row of the table is from the CI of 540389d, on the same circuits.
 
 The mixer sees a differential input impedance at 2 MHz of 401 kohm in parallel with 99 fF at tt
 and maximum gain (49 fF at code 0), and 266 to 576 kohm with 92 to 112 fF over the four corners

@@ -94,6 +94,14 @@ below were read from ``time -p`` around the named command on this project's 8-co
        spec item of gieva failed, 23 of 25 rows, because the agc run at ss_cold, -26.5 dBm,
        stopped on 'timestep too small'; the run was cut off after that, in its gieva_coarse
        part, when its clone was removed
+   * - ``time -p env CI=true bash .ci/run`` (empty HOME)
+     - 950 s
+     - 5696 s (94.9 min)
+     - clean clone of commit 8837e2f beside the shared folder (start-up bench with the 100 us
+       ramp, noise bench with its shares, wire loads at their signed-off values), exit 0,
+       SIGNOFF PASS gieva (25 of 25 rows, lock passed) and gieva_coarse; longest run 178 s of
+       wall time (thd, tt), read from the run folders' file times, 2 s under the 3-minute limit
+       with eight runs sharing the machine
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min

@@ -72,7 +72,9 @@ scenario bench, strong-then-weak relock among them, has no failed check. gieva_c
 DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
 whole `.ci/run` took 829 s on 8 cores and 85.0 CPU-minutes, longest single run 138 s (thd,
 ss_cold), and ended SIGNOFF PASS for both configurations with exit 0
-([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits and decks is
+([doc/run_times.rst](doc/run_times.rst)). On 8837e2f, with the longer start-up and noise benches
+and the same circuits, it took 950 s and 94.9 CPU-minutes and again ended SIGNOFF PASS with the
+same figures. The input-level sweep on the same circuits and decks is
 in [doc/sweep.rst](doc/sweep.rst): 157 of 160 runs at the four corners and at ff, -40 C, 1.32 V
 locked within ±2 dB (-1.28 to +1.53 dB) and 13.0 us, and 3 at ss_cold stopped on a simulator
 error that is still open. The detector and its taps, read against the output's fundamental with
