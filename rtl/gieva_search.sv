@@ -1,8 +1,9 @@
 // Gain search of the gieva AGC. Every 16-clock window resets the peak detector, lets it track
 // and then reads the five comparators, and the level found moves the gain code k = 7n + T and the
-// RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast)
-// for long enough that no window reads a settling output, an overload acts as soon as it is
-// seen, and lock is asserted after two windows in the hold band.
+// RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast),
+// an overload acts as soon as it is seen, and lock is asserted after two windows in the hold
+// band. The first two windows after a move may read a settling output, so they never end the
+// history of reversals.
 
 `timescale 1ns / 1ps
 
@@ -113,9 +114,10 @@ module gieva_search (
         end else if (k == K_MAX) begin
           if (r < R_MAX) r_next = r + 2'd1;
         end else if (level == LOW) begin
-          // A rise of one code that undoes a fall of one is taken once, to read that code again.
-          // If it reads high a second time the band falls between two codes, and the lower one
-          // is then held, so the search cannot dither across the gap.
+          // A rise of one code that undoes a fall of one is taken once, to read that code again,
+          // unless the fall was read in a settled window. If it reads high a second time the band
+          // falls between two codes, and the lower one is then held, so the search cannot dither
+          // across the gap.
           if (fell && guard) begin
             blocked = 1'b1;
           end else begin
@@ -152,6 +154,7 @@ module gieva_search (
   logic decide;
   logic held_once;
   logic pending;
+  logic [1:0] age;
   logic [4:0] count;
 
   assign quiet  = (level == HOLD) || blocked;
@@ -176,6 +179,7 @@ module gieva_search (
       guard     <= 1'b0;
       held_once <= 1'b0;
       pending   <= 1'b0;
+      age       <= 2'd0;
     end else begin
       pkrst <= 1'b0;
       if (fast) begin
@@ -191,13 +195,15 @@ module gieva_search (
       end else begin
         count     <= WINDOW_CLOCKS - 5'd1;
         held_once <= quiet;
+        if (age != 2'd3) age <= age + 2'd1;
         if (quiet) begin
           pending <= 1'b0;
           if (held_once) lock <= 1'b1;
           // Two windows in a row in the band end any history of reversals: the guard serves only a
-          // band that falls between two codes, where no window reads in the band. A settling window
-          // alone must not clear it, and fell stays set, so the next rise counts as a retry.
-          if (level == HOLD && held_once) begin
+          // band that falls between two codes, where no settled window reads in the band. The
+          // first two windows after a move can read in the band while the output settles, so
+          // both windows must come after them. fell stays set, so the next rise counts as a retry.
+          if (level == HOLD && held_once && age == 2'd3) begin
             fell    <= 1'b1;
             retried <= 1'b0;
             guard   <= 1'b0;
@@ -208,13 +214,16 @@ module gieva_search (
         end else begin
           pending <= 1'b0;
           if (change) begin
+            age   <= 2'd0;
             s     <= s_next;
             t     <= t_next;
             r     <= r_next;
             lock    <= 1'b0;
             fell    <= one_down;
             retried <= one_up;
-            guard   <= one_down && retried;
+            // A fall read in a settled window, or a second fall after a retry, means the band
+            // lies between the two codes.
+            guard   <= one_down && (retried || age[1]);
             // A coarse step moves the stage offsets and an RF step can leave the stages out of
             // compression, so the coupled nodes are re-zeroed before the next window.
             if (rezero) begin

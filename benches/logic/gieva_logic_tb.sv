@@ -157,18 +157,24 @@ module gieva_logic_tb;
           "S 1111 T 7 R 2 FAST 1 PKRST 0 LOCK 0", outputs_text());
   endtask
 
-  // comparator override: a window reads at least high, or two codes at one R read high and low
-  logic force_high = 1'b0;
-  int   high_code  = -1;
-  int   low_code   = -1;
-  int   forced_rf  = -1;
+  // Comparator override: a window reads at least high, or two codes at one R read high and low.
+  // With in_band_reads set, the first windows at the high code after it is entered read in the
+  // band, as windows read while the output settles can.
+  logic force_high    = 1'b0;
+  int   high_code     = -1;
+  int   low_code      = -1;
+  int   forced_rf     = -1;
+  int   in_band_reads = 0;
+  int   windows_here  = 0;
   int   code;
 
   always @* code = code_of(s, t);
-  assign cmp = force_high                           ? channel_cmp | 5'b01111
-             : r == forced_rf && code == high_code ? channel_cmp | 5'b01111
-             : r == forced_rf && code == low_code  ? 5'b00011
-             :                                       channel_cmp;
+  assign cmp = force_high                              ? channel_cmp | 5'b01111
+             : r == forced_rf && code == high_code
+               && windows_here < in_band_reads        ? 5'b00111
+             : r == forced_rf && code == high_code    ? channel_cmp | 5'b01111
+             : r == forced_rf && code == low_code     ? 5'b00011
+             :                                          channel_cmp;
 
   // Monitor. Every window's move is checked against the move table, the reversal rule and the
   // post-lock rule, together with its PKRST pulse, FAST and LOCK. The level is the one the logic
@@ -308,6 +314,9 @@ module gieva_logic_tb;
     if (moved) begin
       code_changes  = code_changes + 1;
       last_one_down = read == HIGH && code == here - 1 && r == rf;
+      windows_here  = 0;
+    end else begin
+      windows_here = windows_here + 1;
     end
     last_quiet = quiet;
     armed      = next_armed;
@@ -503,9 +512,25 @@ module gieva_logic_tb;
     check(code_changes == changes && lock_falls == falls,
           "band between codes 13 and 14: the next 12 windows", "no move and LOCK held",
           $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
-    high_code = -1;
-    low_code  = -1;
-    forced_rf = -1;
+
+    // The same band, with the first two windows at code 14 after each entry read in the band
+    // while the output settles: they raise LOCK but must not end the reversal history.
+    in_band_reads = 2;
+    enable(-60.0);
+    wait_until(enabled_at + LOCK_NS);
+    check(code == 13 && r == 2 && lock === 1'b1, "band between codes, settling windows in the band",
+          "code 13 R 2 LOCK 1", $sformatf("code %0d R %0d LOCK %b", code, r, lock));
+    changes = code_changes;
+    falls   = lock_falls;
+    #(12.0 * WINDOW_NS);
+    check(code_changes == changes && lock_falls == falls,
+          "band between codes, settling windows in the band: the next 12 windows",
+          "no move and LOCK held",
+          $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
+    in_band_reads = 0;
+    high_code     = -1;
+    low_code      = -1;
+    forced_rf     = -1;
 
     // A window that reads high while the output settles. At -62.5 dBm code 14 is entered by an
     // S step and reads the lower part of the band, so code 13 reads low.
