@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists nodeset layout picture schematic test sim sweep dynamic-range plots clean
+.PHONY: all netlists nodeset layout picture schematic test sim sweep sweep-fine dynamic-range plots clean
 all: netlists cosim layout
 
 include mk/cosim.mk
@@ -88,6 +88,20 @@ sweep: all
 	-signoff sim benches/sweep.toml agc --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
 	  --at pin_dbm=$(subst $(eval) ,,$(SWEEP_LEVELS)) --out build/sweep
 	tclsh scripts/sweep_table.tcl build/sweep doc/sweep.rst
+
+# Around the level where code 14 puts the output 1.57 dB above the target at each corner, where
+# the hold band falls between codes 13 and 14: 41 levels in 0.05 dB steps, table in
+# doc/sweep_fine.rst
+FINE_CENTRES := ss_cold:-59.5 tt:-60.0 ss_hot:-57.6 ff_hot:-58.2
+sweep-fine: all
+	rm -rf build/sweep_fine
+	for entry in $(FINE_CENTRES); do \
+	  corner=$${entry%%:*}; centre=$${entry#*:}; \
+	  levels=$$(awk -v c=$$centre 'BEGIN { for (i = -20; i <= 20; i++) printf "%s%.2f", i > -20 ? "," : "", c + 0.05 * i }'); \
+	  signoff sim benches/sweep.toml agc --corner $$corner --samples 0 -j $(JOBS) \
+	    --at pin_dbm=$$levels --out build/sweep_fine/$$corner; \
+	done; true
+	tclsh scripts/sweep_table.tcl build/sweep_fine doc/sweep_fine.rst fine
 
 # The model's dynamic-range sweep: the model bench at each corner leaves the corner's parameters,
 # with which the model and the search logic run from -105 to +5 dBm. Table in doc/dynamic_range.rst.

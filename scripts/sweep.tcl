@@ -70,3 +70,16 @@ proc sweep::summary {runs} {
     }
     return $result
 }
+
+# The run folders of a sweep: RUNS/spec/agc/*, or RUNS/*/spec/agc/* where each corner ran on its
+# own; none is an error
+proc sweep::run_folders {runs_dir} {
+    set folders [glob -nocomplain -type d -directory [file join $runs_dir spec agc] *_pin_dbm_*]
+    foreach part [glob -nocomplain -type d -directory $runs_dir *] {
+        lappend folders {*}[glob -nocomplain -type d -directory [file join $part spec agc] *_pin_dbm_*]
+    }
+    if {[llength $folders] == 0} {
+        error "no agc runs under $runs_dir"
+    }
+    return [lsort $folders]
+}

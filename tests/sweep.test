@@ -65,4 +65,16 @@ test bad-folder "a folder not named after a corner and level fails" -body {
     sweep::read_run [file join $cases sweep]
 } -returnCodes error -match glob -result {not a sweep run folder*}
 
+test folders-flat "runs of one signoff sim are found under spec/agc" -body {
+    llength [sweep::run_folders [file join $cases sweep_layouts flat]]
+} -result 2
+
+test folders-nested "runs of one signoff sim a corner are found under each corner's folder" -body {
+    lmap dir [sweep::run_folders [file join $cases sweep_layouts nested]] {file tail $dir}
+} -result {ss_cold_pin_dbm_-59.5 tt_pin_dbm_-60}
+
+test folders-none "a folder with no agc runs fails" -body {
+    sweep::run_folders [file join $cases sweep]
+} -returnCodes error -match glob -result {no agc runs under*}
+
 cleanupTests

@@ -78,14 +78,14 @@ C {lab_pin.sym} 570 -230 0 0 {name=l37 lab=X}
 C {lab_pin.sym} 530 -200 0 0 {name=l38 lab=D1}
 C {lab_pin.sym} 570 -170 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 570 -200 0 0 {name=l40 lab=VSS}
-T {second stage: MN4 equal to MN3 against 2 uA, so it trips at balance} 700 -560 0 0 0.2 0.2 {}
+T {second stage: MN4 at the W/L of MN3 against 2 uA, so it trips within 0.9 mV of balance; a sixteenth of its area, because X falls to ground at every PKRST and must climb back to the trip point on a few mV of overdrive before the logic samples} 700 -560 0 0 0.2 0.2 {}
 T {mirror 2/8 um: low gm against the pairs and a large area, so its mismatch adds about 0.6 mV at the input (2.7 mV at 2/1 um)} 400 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=MP4 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 680 -450 0 0 {name=l42 lab=BP}
 C {lab_pin.sym} 720 -420 0 0 {name=l43 lab=Y}
 C {lab_pin.sym} 720 -450 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN4 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l45 lab=Y}
 C {lab_pin.sym} 680 -200 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 720 -170 0 0 {name=l47 lab=VSS}
@@ -109,8 +109,8 @@ C {lab_pin.sym} 1020 -200 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1150 -450 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 T {X: 55 um route,
 drains and the
-2/8 um gate row
-of MN4, 29 um,
+gate of MN4,
+29 um of rows,
 about 17 fF} 1162 -475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 -480 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 1150 -420 0 0 {name=l62 lab=VSS}

@@ -14,21 +14,21 @@ C {opin.sym} -400 -720 0 0 {name=p6 lab=TH4}
 C {opin.sym} -400 -700 0 0 {name=p7 lab=TH5}
 C {ipin.sym} -400 -680 0 0 {name=p8 lab=PDB}
 C {iopin.sym} -400 -660 0 0 {name=p9 lab=VSS}
-T {70 kohm in all, 10 uA from VREF. Each tap sits at VM plus the detector's reading of its level's per-side peak against 100 mV, with the ADC load in place: the hold taps in the middle of that reading's spread over the four corners (benches/blocks/detector_level.sp)} -200 -900 0 0 0.2 0.2 {}
+T {70 kohm in all, 10 uA from VREF. Each tap sits at VM plus the detector's reading of its level's per-side peak against 100 mV, with the ADC load in place (benches/blocks/detector_level.sp). The hold taps sit in the middle of the spread, over the four corners, of the level at which each comparator reads high where the logic samples it (benches/blocks/tap_sampled.sp)} -200 -900 0 0 0.2 0.2 {}
 T {27.4k: TH5 at VM + 176.0 mV, +6 dB} 20 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R7 w=1e-6 l=105.53e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} 0 -770 0 0 {name=l2 lab=TH5}
-T {7.58k: TH4 at +100.1 mV, +1.25 dB} 20 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R6 w=1e-6 l=29.14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {7.64k: TH4 at +99.5 mV, +1.25 dB} 20 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R6 w=1e-6 l=29.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -730 0 0 {name=l3 lab=TH5}
 C {lab_pin.sym} 0 -670 0 0 {name=l4 lab=TH4}
-T {2.56k: TH3 at +74.0 mV, -1.25 dB} 20 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R5 w=1e-6 l=9.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.55k: TH3 at +73.6 mV, -1.25 dB} 20 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R5 w=1e-6 l=9.80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l5 lab=TH4}
 C {lab_pin.sym} 0 -570 0 0 {name=l6 lab=TH3}
-T {3.25k: TH2 at +41.1 mV, -6 dB} 20 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=R4 w=1e-6 l=12.49e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.21k: TH2 at +41.1 mV, -6 dB} 20 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=R4 w=1e-6 l=12.33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -530 0 0 {name=l7 lab=TH3}
 C {lab_pin.sym} 0 -470 0 0 {name=l8 lab=TH2}
 T {2.62k: TH1 at +14.4 mV, -14 dB} 20 -420 0 0 0.2 0.2 {}

@@ -72,7 +72,7 @@ C {lab_pin.sym} 120 -550 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 80 -520 0 0 {name=l34 lab=PDB}
 C {lab_pin.sym} 120 -490 0 0 {name=l35 lab=BP}
 C {lab_pin.sym} 120 -520 0 0 {name=l36 lab=VDD}
-T {OTA A on OUTP: 4 uA tail, XA rises while DP is above PK. Long pair and mirror, since the OTA's gain sets how far the hold settles from the peak as the charger's threshold moves over corners} 250 -760 0 0 0.2 0.2 {}
+T {OTA A on OUTP: 4 uA tail, XA rises while DP is above PK. Long pair and mirror, since the OTA's gain sets how far the hold settles from the peak as the charger's threshold moves over corners. Pair wells on VDD, not on TA: TA follows DP down by up to 0.2 V each cycle, and through the off device's gate-to-well capacitance a TA well pulled the hold down by 10 mV} 250 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -650 0 0 {name=MPTA l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -680 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 230 -650 0 0 {name=l38 lab=BP}
@@ -82,12 +82,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MPA1 l=1u w=8u ng=2 m=1 model=
 C {lab_pin.sym} 270 -530 0 0 {name=l41 lab=TA}
 C {lab_pin.sym} 230 -500 0 0 {name=l42 lab=DP}
 C {lab_pin.sym} 270 -470 0 0 {name=l43 lab=DA}
-C {lab_pin.sym} 270 -500 0 0 {name=l44 lab=TA}
+C {lab_pin.sym} 270 -500 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MPA2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 0 {name=l45 lab=TA}
 C {lab_pin.sym} 380 -500 0 0 {name=l46 lab=PKP}
 C {lab_pin.sym} 420 -470 0 0 {name=l47 lab=XA}
-C {lab_pin.sym} 420 -500 0 0 {name=l48 lab=TA}
+C {lab_pin.sym} 420 -500 0 0 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -350 0 0 {name=MNA1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -380 0 0 {name=l49 lab=DA}
 C {lab_pin.sym} 230 -350 0 0 {name=l50 lab=DA}
@@ -119,12 +119,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MPB1 l=1u w=8u ng=2 m=1 model=
 C {lab_pin.sym} 720 -530 0 0 {name=l69 lab=TB}
 C {lab_pin.sym} 680 -500 0 0 {name=l70 lab=DN}
 C {lab_pin.sym} 720 -470 0 0 {name=l71 lab=DB}
-C {lab_pin.sym} 720 -500 0 0 {name=l72 lab=TB}
+C {lab_pin.sym} 720 -500 0 0 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -500 0 0 {name=MPB2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -530 0 0 {name=l73 lab=TB}
 C {lab_pin.sym} 830 -500 0 0 {name=l74 lab=PKN}
 C {lab_pin.sym} 870 -470 0 0 {name=l75 lab=XB}
-C {lab_pin.sym} 870 -500 0 0 {name=l76 lab=TB}
+C {lab_pin.sym} 870 -500 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=MNB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 0 {name=l77 lab=DB}
 C {lab_pin.sym} 680 -350 0 0 {name=l78 lab=DB}
