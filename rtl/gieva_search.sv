@@ -3,7 +3,7 @@
 // RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast),
 // an overload acts as soon as it is seen, and lock is asserted after two windows in the hold
 // band. The first two windows after a move may read a settling output, so they never end the
-// history of reversals.
+// history of reversals, and a first window after a re-zero that reads high is read again.
 
 `timescale 1ns / 1ps
 
@@ -154,12 +154,19 @@ module gieva_search (
   logic decide;
   logic held_once;
   logic pending;
+  logic fresh;
+  logic reread;
   logic [1:0] age;
   logic [4:0] count;
 
   assign quiet  = (level == HOLD) || blocked;
   assign change = (k_next != k) || (r_next != r);
   assign rezero = (s_next != s) || (r_next != r);
+
+  // Each re-zero leaves the couplings at the tone's value as FAST falls, and the first window
+  // after it can read a decaying step as 2 dB or more of extra level, so a high reading there
+  // moves nothing and the next window decides.
+  assign reread = fresh && (level == HIGH);
 
   // An overload is acted on once the synchroniser holds a reading taken after the reset.
   assign decide = (count == 5'd0) || (count <= EARLY_COUNT && level == OVERLOAD);
@@ -179,6 +186,7 @@ module gieva_search (
       guard     <= 1'b0;
       held_once <= 1'b0;
       pending   <= 1'b0;
+      fresh     <= 1'b0;
       age       <= 2'd0;
     end else begin
       pkrst <= 1'b0;
@@ -195,6 +203,7 @@ module gieva_search (
       end else begin
         count     <= WINDOW_CLOCKS - 5'd1;
         held_once <= quiet;
+        fresh     <= 1'b0;
         if (age != 2'd3) age <= age + 2'd1;
         if (quiet) begin
           pending <= 1'b0;
@@ -208,6 +217,8 @@ module gieva_search (
             retried <= 1'b0;
             guard   <= 1'b0;
           end
+        end else if (reread) begin
+          pending <= 1'b0;
         end else if (lock && level != OVERLOAD && !pending) begin
           // locked: a single window outside the band only arms the move
           pending <= 1'b1;
@@ -227,6 +238,7 @@ module gieva_search (
             // A coarse step moves the stage offsets and an RF step can leave the stages out of
             // compression, so the coupled nodes are re-zeroed before the next window.
             if (rezero) begin
+              fresh <= 1'b1;
               fast  <= 1'b1;
               count <= REZERO_CLOCKS - 5'd1;
             end

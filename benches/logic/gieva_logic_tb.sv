@@ -40,7 +40,8 @@ module gieva_logic_tb;
   localparam int REVERSAL_HELD      = 12;
   localparam int LOCKED_WAIT        = 13;
   localparam int LOCKED_MOVE        = 14;
-  localparam int CASES              = 15;
+  localparam int REREAD             = 15;
+  localparam int CASES              = 16;
 
   real  inp, inn, outp, outn;
   real  vref = 0.7, vdd = 1.2, vss = 0.0;
@@ -125,7 +126,8 @@ module gieva_logic_tb;
       REVERSAL_TAKEN:     return "reversal taken";
       REVERSAL_HELD:      return "reversal held";
       LOCKED_WAIT:        return "first window outside the band after lock";
-      default:            return "second window outside the band after lock";
+      LOCKED_MOVE:        return "second window outside the band after lock";
+      default:            return "high first window after a re-zero, read again";
     endcase
   endfunction
 
@@ -189,6 +191,7 @@ module gieva_logic_tb;
   int   phase = OFF;
   int   edges, pulses, pulse_edge, pulse_clocks, fast_pulses;
   bit   moved, steady;
+  bit   fresh_window;    // the first window after a re-zero that a move started
   int   armed;           // post-lock move armed: 0 no, 1 yes, 2 either after a held reversal
   bit   last_one_down, last_quiet;
   int   decisions = 0, code_changes = 0, outside_reads = 0, locked_outside = 0;
@@ -275,7 +278,10 @@ module gieva_logic_tb;
       check(read == OVERLOAD, $sformatf("decision at clock %0d of the window", edges),
             "an overload reading", level_name(read));
 
-    if (read == LOW && last_one_down) begin
+    if (fresh_window && read == HIGH) begin
+      // a high first window after a re-zero moves nothing; the next window decides
+      reach = REREAD;
+    end else if (read == LOW && last_one_down) begin
       // reversal: the rise may be taken to read the higher code again, or the lower code held
       if (moved) begin
         want_code = here + 1;
@@ -318,8 +324,9 @@ module gieva_logic_tb;
     end else begin
       windows_here = windows_here + 1;
     end
-    last_quiet = quiet;
-    armed      = next_armed;
+    last_quiet   = quiet;
+    armed        = next_armed;
+    fresh_window = 1'b0;
     decisions  = decisions + 1;
     last_read  = read;
     if (read != HOLD) outside_reads = outside_reads + 1;
@@ -342,6 +349,7 @@ module gieva_logic_tb;
     end else begin
       check(edges >= 8, "re-zero after a change of S or R", "8 clocks or more",
             $sformatf("%0d clocks", edges));
+      fresh_window = 1'b1;
     end
     check(steady && fast_pulses == 0, "outputs while FAST is high",
           "no move, no LOCK change, no PKRST",
@@ -369,6 +377,7 @@ module gieva_logic_tb;
       if (phase == OFF) begin
         phase         = WAKE;
         armed         = 0;
+        fresh_window  = 1'b0;
         last_one_down = 1'b0;
         last_quiet    = 1'b0;
         start_window();
@@ -533,7 +542,7 @@ module gieva_logic_tb;
     forced_rf     = -1;
 
     // A window that reads high while the output settles. At -62.5 dBm code 14 is entered by an
-    // S step and reads the lower part of the band, so code 13 reads low.
+    // S step and reads the lower part of the band; its first window, read high, is read again.
     enable(-62.5);
     await_state(14, 2, 1'b1, LOCK_NS);
     check(found, "settling window at -62.5 dBm", "code 14 R 2 entered by a step of S or R",
@@ -543,11 +552,12 @@ module gieva_logic_tb;
     outside    = locked_outside;
     next_window();
     force_high = 1'b0;
-    check(code == 13 && lock === 1'b0, "settling window read high at code 14",
-          "code 13, LOCK 0", $sformatf("code %0d, LOCK %b", code, lock));
+    check(code == 14 && lock === 1'b0 && fast === 1'b0, "settling window read high at code 14",
+          "code 14, LOCK 0, FAST 0", $sformatf("code %0d, LOCK %b, FAST %b", code, lock, fast));
     next_window();
-    check(last_read == LOW, "settling window: the window at code 13", "a low reading",
-          $sformatf("a %s reading", level_name(last_read)));
+    check(last_read == HOLD && code == 14, "settling window: the next window at code 14",
+          "a hold reading at code 14", $sformatf("a %s reading at code %0d", level_name(last_read),
+                                                  code));
     settle("after the settling window", enabled_at);
     check(locked_outside == outside, "after the settling window: windows with LOCK high",
           "all in the hold band", $sformatf("%0d outside", locked_outside - outside));
