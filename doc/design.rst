@@ -38,9 +38,11 @@ instantaneous value as an offset that decays with Rp·C (1.6 us) through the nex
 first landing that made the loop lock 2 to 4 dB low at the slow corners, and an input mute (a
 transmission gate across INP and INN while FAST was high) was added. The detector now trips on
 the mean of two holds, one a side, which takes out most of a differential offset that decays
-between them, and the windows that follow a re-zero read within the band at every corner without
-the mute. The mute had a worse fault of its own: it shorted the mixer's DC offset too, which came
-back as a step at every release, and at 44 to 64 dB of channel gain a 2 mV offset overloaded the
+between them, but not all of it: for a few windows after a re-zero the reading can still sit up
+to 0.55 dB from the settled one (``doc/sweep_fine.rst``, ss_cold), so the search logic lets no
+window among the first two after a move end a history of reversals (Search logic below). The mute
+had a worse fault of its own: it shorted the mixer's DC offset too, which came back as a step at
+every release, and at 44 to 64 dB of channel gain a 2 mV offset overloaded the
 chain for microseconds after each move, so the loop never locked at -97 dBm. Without the mute the
 first coupling capacitor re-zeroes to the input's DC level, offset included, and offsets of 2 to
 10 mV leave the locked level where it is with none (``doc/agc_corners.rst``).
@@ -131,8 +133,13 @@ The detector (gieva_peak) takes OUTP and OUTN through a 10 kohm and 1 pF low-pas
 then through 1 pF each into nodes biased at VM, a tap of the ladder at 0.25 V, so the output's DC
 offset never reaches it. On each side a small OTA drives an NMOS charger onto a 0.5 pF hold node,
 so PKP and PKN hold the peaks of the two sides above VM. The comparators trip on the mean of PKP
-and PKN, which ignores a differential offset that is still decaying in the coupling networks after
-a re-zero. PKRST returns both nodes to VM for one clock at the start of each window.
+and PKN, which takes out most of a differential offset that is still decaying in the coupling
+networks after a re-zero. PKRST returns both nodes to VM for one clock at the start of each window.
+
+The OTA's input pairs sit in wells tied to VDD. Their tail follows the lower input, so it falls
+by up to 0.2 V whenever the tone swings below the hold. With the wells on the tail, the hold-side
+device's gate-to-well capacitance would pull the hold down by about 10 mV between crests, and a
+window's reading would depend on where in the tone the logic samples it.
 
 What the comparators see is the detector's reading, not the peak, so the taps must sit at the
 reading of each level, and that reading must not move over corners. Two things moved it in the
@@ -144,55 +151,65 @@ threshold moves by about 0.5 V between ss_cold and ff_hot (body effect and tempe
 the short, low-gain OTA the hold settled about 5 mV below the peak at ss_cold and 4 mV above it at
 ff_hot, where the 4/1 um charger still conducted a few mV below the peak. The OTA now has a 8/1 um
 pair and a 2/2 um mirror, and the charger is 1/2 um, so it is off a few mV below the peak at every
-corner. The reading 13 clocks after PKRST is then about 0.85 of the output's fundamental at every
-corner (``benches/blocks/detector_level.sp``, the fine stage driving the ADC load and the detector,
-schematic, the tone started as FAST falls, commit 6eaa9b8 with that start).
+corner.
 
-The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down). The hold
-taps and the overload tap sit at the middle of the reading's spread over the four corners, so the
-detector and threshold error, counted from each comparator's trip point in that bench, stays within
-0.30 dB at both hold taps and 0.17 dB at +6 dB at every corner (``signoff sim
-benches/blocks/blocks.toml detector_level`` at tt, ss_cold, ss_hot and ff_hot on commit ebde106,
-schematic). The -6 and -14 dB taps only choose between one code and three codes up and between
-three codes and a coarse step, and their error is larger (up to 0.66 and 2.2 dB at ss_cold),
-which costs at most a window in the search.
+The ladder (gieva_ladder) runs from VREF to VSS (70 kohm of rppd, opened in power-down). What
+counts is where each comparator reads high at the instant the logic samples it, 11 clocks after
+PKRST falls, and not its static trip point: after every PKRST each comparator climbs back from its
+low state on the few millivolts by which the hold clears its tap, so it trips later than the static
+figure says. ``benches/blocks/tap_sampled.sp`` steps the tone by 0.1 dB a window, with the fine
+stage driving the ADC load and PKRST pulsed as the logic pulses it, and reads the comparators at
+that instant. The hold taps sit in the middle of that level's spread over the four corners, and
+the table gives the level at which each comparator first reads high against its own, worst
+corner, as the mean of the last window read low and the first read high, so within ±0.05 dB
+(``signoff sim benches/blocks/blocks.toml tap_sampled`` at tt, ss_cold, ss_hot and ff_hot on the
+circuits of commit a84c25c, schematic). The -6 and -14 dB taps only choose between one code and
+three codes up and between three codes and a coarse step, and their error is larger, which costs
+at most a window in the search. The static trip points above VM in the table are those of
+``detector_level`` at tt on the same circuits, where the reading 13 clocks after PKRST on a settled
+tone is 0.85 to 0.90 of the output's fundamental over the four corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Comparator
      - Level
-     - Trip point above VM, tt
-     - Detector and threshold error, worst corner
+     - Static trip point above VM, tt
+     - Reads high at the sampling instant, worst corner
    * - CMP5
      - +6 dB
-     - 176.1 mV
-     - 0.17 dB, ff_hot
+     - 176.7 mV
+     - -0.19 dB, ss_hot
    * - CMP4
      - +1.25 dB
      - 100.3 mV
-     - 0.14 dB, ss_cold
+     - +0.05 dB, tt
    * - CMP3
      - -1.25 dB
-     - 74.2 mV
-     - 0.30 dB, ss_cold
+     - 74.4 mV
+     - +0.16 dB, ss_cold and tt
    * - CMP2
      - -6 dB
-     - 41.3 mV
-     - 0.66 dB, ss_cold
+     - 42.0 mV
+     - +0.71 dB, ss_cold
    * - CMP1
      - -14 dB
-     - 14.6 mV
-     - 2.15 dB, ss_cold
+     - 15.3 mV
+     - +1.77 dB, ss_cold
 
 Each comparator (gieva_comp) is two PMOS-input pairs, one for each hold against the tap, summed
 into an NMOS mirror, then a second gain stage and an inverter. It is not clocked, and the logic
 synchronises its output. Its random offset sets how far the locked level can sit outside the hold
-band, so the mirror and the second stage's device are 2/8 um: at 2 uA that mirror's gm is low
-against the pairs' and its area large, and from the kit's mismatch parameters the comparator's
-offset at its input works out to about 1.2 mV (1.1 mV of it from the 4/1 um pairs) against
-about 2.9 mV with a 2/1 um mirror. The six mismatch samples of the CI at tt, -97 dBm lock within
--0.18 and +0.36 dB (``doc/agc_corners.rst``).
+band, so the mirror is 2/8 um: at 2 uA its gm is low against the pairs' and its area large, and
+from the kit's mismatch parameters the comparator's offset at its input works out to about 1.2 mV
+(1.1 mV of it from the 4/1 um pairs) against about 2.9 mV with a 2/1 um mirror. The six mismatch
+samples of the CI at tt, -97 dBm lock within -0.18 and +0.36 dB (``doc/agc_corners.rst``). The
+second stage's device has the mirror's W/L at a sixteenth of its area (0.5/2 um), because the
+mirror's output falls to ground at every PKRST and climbs back to the trip point on the pairs'
+gm times the overdrive. A hold 3 mV above the tap turns the comparator over in 60 to 91 ns, where
+a 2/8 um device on that node would take 190 to 266 ns, and the static trip moves
+by 0.1 to 0.9 mV, which the taps absorb (``signoff sim benches/blocks/blocks.toml comp_delay`` at
+the four corners, schematic).
 
 Search logic
 ------------
@@ -200,17 +217,23 @@ Search logic
 ``rtl/gieva_search.sv`` holds the move table, the reversal rule and the rule that a locked loop
 moves only after two windows outside the hold band. A one-code rise that undoes a one-code fall
 is taken once, to read that code again. If it reads high a second time the band falls between the
-two codes and the lower one is held. Two windows in a row in the band end that history, so a
-locked code whose level later falls below the band can rise again; one window in the band is not
-enough, because a window that reads while the output settles would then start a hunt between the
-two codes (``doc/design_review.rst``, R4 to R6). An overload is acted on as soon as the synchroniser holds a
-reading taken after PKRST, without waiting for the end of the window. A reading below -14 dB
+two codes and the lower one is held. A fall read in a settled window, the third after a move or
+later, holds the lower code at once. Two windows in a row in the band end that history, so a
+locked code whose level later falls below the band can rise again, but only two that both come
+after the first two windows since the last move. Windows that read while the output settles can
+read in the band, and two of them would otherwise clear the history at every visit and let the
+search alternate between two codes for ever (``doc/design_review.rst``, R4 to R6 and W1 to W5).
+An overload is acted on as soon as the synchroniser holds a reading taken after PKRST, without
+waiting for the end of the window. A reading below -14 dB
 raises R first while R is below 2, because a 16 dB RF step from there lands below +2 dB and cannot
 overload the channel. Only then does the coarse code climb 14 dB a window. A weak packet that
 follows a strong one without power-down is reached in R, R and four coarse moves, and relocks in
 11.65 us in the search bench, where climbing the code first took 13.07 us. Any other up move due
-at k = 35 raises R while R is below 2. Across -105 to -1 dBm in 0.25 dB steps the logic locks within 12.6 us of enable on an ideal channel
-(Icarus bench ``tests/logic/search_sweep_tb.sv``), the worst case at -7.75 dBm.
+at k = 35 raises R while R is below 2. A high reading in the first window after a re-zero moves
+nothing and the next window decides, because the decaying step that each re-zero leaves in the
+couplings can read as 2 dB or more of extra level (review row N1). Across -105 to -1 dBm in
+0.25 dB steps the logic locks within 14.2 us of enable on an ideal channel (Icarus bench
+``tests/logic/search_sweep_tb.sv``), the worst case at -10.5 dBm.
 
 Layout of gieva_coarse
 ----------------------

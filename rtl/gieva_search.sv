@@ -3,7 +3,7 @@
 // RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast),
 // an overload acts as soon as it is seen, and lock is asserted after two windows in the hold
 // band. The first two windows after a move may read a settling output, so they never end the
-// history of reversals, and a first window after a re-zero that reads high is read again.
+// history of reversals, and a high first window after a re-zero that raised the gain is read again.
 
 `timescale 1ns / 1ps
 
@@ -156,6 +156,7 @@ module gieva_search (
   logic pending;
   logic fresh;
   logic reread;
+  logic in_band_once;
   logic [1:0] age;
   logic [4:0] count;
 
@@ -164,8 +165,8 @@ module gieva_search (
   assign rezero = (s_next != s) || (r_next != r);
 
   // Each re-zero leaves the couplings at the tone's value as FAST falls, and the first window
-  // after it can read a decaying step as 2 dB or more of extra level, so a high reading there
-  // moves nothing and the next window decides.
+  // after it can read a decaying step as 2 dB or more of extra level. After a step up, where a
+  // high reading is least likely to be true, it moves nothing and the next window decides.
   assign reread = fresh && (level == HIGH);
 
   // An overload is acted on once the synchroniser holds a reading taken after the reset.
@@ -187,6 +188,7 @@ module gieva_search (
       held_once <= 1'b0;
       pending   <= 1'b0;
       fresh     <= 1'b0;
+      in_band_once <= 1'b0;
       age       <= 2'd0;
     end else begin
       pkrst <= 1'b0;
@@ -203,6 +205,7 @@ module gieva_search (
       end else begin
         count     <= WINDOW_CLOCKS - 5'd1;
         held_once <= quiet;
+        in_band_once <= level == HOLD;
         fresh     <= 1'b0;
         if (age != 2'd3) age <= age + 2'd1;
         if (quiet) begin
@@ -211,8 +214,10 @@ module gieva_search (
           // Two windows in a row in the band end any history of reversals: the guard serves only a
           // band that falls between two codes, where no settled window reads in the band. The
           // first two windows after a move can read in the band while the output settles, so
-          // both windows must come after them. fell stays set, so the next rise counts as a retry.
-          if (level == HOLD && held_once && age == 2'd3) begin
+          // both windows must come after them, and a blocked low window does not count, since a
+          // held code on the -1.25 dB trip reads low and in the band by turns. fell stays set,
+          // so the next rise counts as a retry.
+          if (level == HOLD && in_band_once && age == 2'd3) begin
             fell    <= 1'b1;
             retried <= 1'b0;
             guard   <= 1'b0;
@@ -238,7 +243,7 @@ module gieva_search (
             // A coarse step moves the stage offsets and an RF step can leave the stages out of
             // compression, so the coupled nodes are re-zeroed before the next window.
             if (rezero) begin
-              fresh <= 1'b1;
+              fresh <= (r_next > r) || (r_next == r && k_next > k);
               fast  <= 1'b1;
               count <= REZERO_CLOCKS - 5'd1;
             end

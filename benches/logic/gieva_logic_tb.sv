@@ -167,6 +167,7 @@ module gieva_logic_tb;
   int   low_code      = -1;
   int   forced_rf     = -1;
   int   in_band_reads = 0;
+  bit   low_dithers   = 1'b0;
   int   windows_here  = 0;
   int   code;
 
@@ -175,6 +176,8 @@ module gieva_logic_tb;
              : r == forced_rf && code == high_code
                && windows_here < in_band_reads        ? 5'b00111
              : r == forced_rf && code == high_code    ? channel_cmp | 5'b01111
+             : r == forced_rf && code == low_code
+               && low_dithers && windows_here % 2 == 1 ? 5'b00111
              : r == forced_rf && code == low_code     ? 5'b00011
              :                                          channel_cmp;
 
@@ -191,7 +194,8 @@ module gieva_logic_tb;
   int   phase = OFF;
   int   edges, pulses, pulse_edge, pulse_clocks, fast_pulses;
   bit   moved, steady;
-  bit   fresh_window;    // the first window after a re-zero that a move started
+  bit   fresh_window;    // the first window after a re-zero that a gain rise started
+  bit   last_move_up;
   int   armed;           // post-lock move armed: 0 no, 1 yes, 2 either after a held reversal
   bit   last_one_down, last_quiet;
   int   decisions = 0, code_changes = 0, outside_reads = 0, locked_outside = 0;
@@ -319,6 +323,7 @@ module gieva_logic_tb;
 
     if (moved) begin
       code_changes  = code_changes + 1;
+      last_move_up  = r > rf || (r == rf && code > here);
       last_one_down = read == HIGH && code == here - 1 && r == rf;
       windows_here  = 0;
     end else begin
@@ -349,7 +354,7 @@ module gieva_logic_tb;
     end else begin
       check(edges >= 8, "re-zero after a change of S or R", "8 clocks or more",
             $sformatf("%0d clocks", edges));
-      fresh_window = 1'b1;
+      fresh_window = last_move_up;
     end
     check(steady && fast_pulses == 0, "outputs while FAST is high",
           "no move, no LOCK change, no PKRST",
@@ -537,12 +542,25 @@ module gieva_logic_tb;
           "no move and LOCK held",
           $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
     in_band_reads = 0;
+
+    // The same band, with code 13 on the -1.25 dB trip, reading low and in the band by turns:
+    // a blocked low window and an in-band one must not end the history.
+    low_dithers = 1'b1;
+    enable(-60.0);
+    wait_until(enabled_at + LOCK_NS);
+    check(code == 13 && r == 2, "band between codes, lower code on its trip",
+          "code 13 R 2", $sformatf("code %0d R %0d", code, r));
+    changes = code_changes;
+    #(12.0 * WINDOW_NS);
+    check(code_changes == changes, "band between codes, lower code on its trip: the next 12 windows",
+          "no move", $sformatf("%0d moves", code_changes - changes));
+    low_dithers = 1'b0;
     high_code     = -1;
     low_code      = -1;
     forced_rf     = -1;
 
     // A window that reads high while the output settles. At -62.5 dBm code 14 is entered by an
-    // S step and reads the lower part of the band; its first window, read high, is read again.
+    // S step down and reads the lower part of the band, so code 13 reads low.
     enable(-62.5);
     await_state(14, 2, 1'b1, LOCK_NS);
     check(found, "settling window at -62.5 dBm", "code 14 R 2 entered by a step of S or R",
@@ -552,12 +570,11 @@ module gieva_logic_tb;
     outside    = locked_outside;
     next_window();
     force_high = 1'b0;
-    check(code == 14 && lock === 1'b0 && fast === 1'b0, "settling window read high at code 14",
-          "code 14, LOCK 0, FAST 0", $sformatf("code %0d, LOCK %b, FAST %b", code, lock, fast));
+    check(code == 13 && lock === 1'b0, "settling window read high at code 14",
+          "code 13, LOCK 0", $sformatf("code %0d, LOCK %b", code, lock));
     next_window();
-    check(last_read == HOLD && code == 14, "settling window: the next window at code 14",
-          "a hold reading at code 14", $sformatf("a %s reading at code %0d", level_name(last_read),
-                                                  code));
+    check(last_read == LOW, "settling window: the window at code 13", "a low reading",
+          $sformatf("a %s reading", level_name(last_read)));
     settle("after the settling window", enabled_at);
     check(locked_outside == outside, "after the settling window: windows with LOCK high",
           "all in the hold band", $sformatf("%0d outside", locked_outside - outside));
