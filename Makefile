@@ -97,7 +97,7 @@ sweep-fine: all
 	rm -rf build/sweep_fine
 	for entry in $(FINE_CENTRES); do \
 	  corner=$${entry%%:*}; centre=$${entry#*:}; \
-	  levels=$$(awk -v c=$$centre 'BEGIN { for (i = -20; i <= 20; i++) printf "%s%.2f", i > -20 ? "," : "", c + 0.05 * i }'); \
+	  levels=$$(awk -v c=$$centre 'BEGIN { for (i = -20; i <= 20; i++) printf "%s%.2f", (i > -20 ? "," : ""), c + 0.05 * i }'); \
 	  signoff sim benches/sweep.toml agc --corner $$corner --samples 0 -j $(JOBS) \
 	    --at pin_dbm=$$levels --out build/sweep_fine/$$corner; \
 	done; true
