@@ -69,7 +69,7 @@ that the specification's ranges allow beyond the locked corners are in the next 
 The coarse stage's current falls to half at ss_cold because the constant-gm reference makes a
 current that rises with temperature, and its gain at ss_hot (13.00 dB in coarse_ac at ss_hot)
 misses the ±0.25 dB aim of the gain plan. The detector reads a 95 mV peak as 85.3 mV at
-tt and 83.8 mV at ss_cold, 13 clocks after PKRST, and the ladder taps are placed for that reading.
+tt and 83.8 mV at ss_cold, 13 clocks after PKRST, and the ladder's taps take that spread up.
 Both spreads are taken up with the corners.
 
 Switch on-resistance

@@ -64,7 +64,8 @@ The analog core is ``gieva_core`` (``spice/gieva_core.spice``) and the logic ``g
      - RF step to the front end: 0, 1, 2 give -2, 14, 30 dB
    * - lock
      - out
-     - high after two windows in the hold band
+     - high after two windows in a row in the hold band; where the band falls between two codes
+       it can rise on two settling windows and fall once before the final code (Known limits)
 
 Operating conditions
 --------------------
@@ -284,8 +285,10 @@ Vgs over corners (0.57 V at ss_cold, 0.65 V at ff_hot).
 Wake-up of the coupling network. The coupling networks (10 pF into 160 kohm in a coarse stage, 2 pF
 into 1 Mohm in the fine stage) settle in microseconds. FAST shorts every Rp for the first 1.5 us
 after enable and for 8 clocks after every change of S or R. Each re-zero leaves every coupling
-capacitor at the tone's value as FAST falls, and the first window after it can read high while
-that step decays (up to 2.6 dB in one sweep run; a known limit below). The first coupling
+capacitor at the tone's value as FAST falls, and the windows after it can misread while that
+step decays (up to 2.6 dB high). The search logic reads a high first window after a re-zero
+again and lets none of the first two windows after a move end a history of reversals, so such
+windows cannot make it hunt between two codes. The first coupling
 capacitor takes the mixer's DC offset along at each re-zero, so an offset of up to 10 mV does not
 move the locked level.
 
@@ -293,7 +296,12 @@ Known limits
 ------------
 
 Open items stand in ``signoff/pending``, among them: a few agc runs outside the sign-off's levels
-stop on a simulator error ('timestep too small', 3 of 160 runs of ``make sweep``, all at ss_cold); the first window after a re-zero can read high and step the code back, and the reversal guard then holds the lower code (review row N1); and a reversal guard armed where the band falls between two codes can hold the
-lower code while the input drifts down to the -6 dB tap (review row R6). The model's sweep holds
+stop on a simulator error ('timestep too small', 1 of 160 runs of ``make sweep``, at ff_hot); a reversal guard armed where the band falls between two
+codes can hold the lower code while the input drifts or steps down (review rows R6 and W3); LOCK can rise on two
+settling windows and fall once where the band falls between two codes (W4); a level that puts
+a locked code on a hold tap's trip point can move that code once, late (at ss_hot, -58.10 dBm,
+at 19 us, so that run settles at 18.5 us; ``doc/sweep_fine.rst``); and a weak packet
+after a strong one across the whole range, without power-down, takes up to 14.7 us to its final
+code on an ideal channel (W5). The model's sweep holds
 up to 15 levels at ss_hot 0.01 to 0.16 dB below the band, where a 13 dB coarse stage meets seven
 fine steps (``doc/dynamic_range.rst``).

@@ -167,7 +167,10 @@ circuits of commit a84c25c, schematic). The -6 and -14 dB taps only choose betwe
 three codes up and between three codes and a coarse step, and their error is larger, which costs
 at most a window in the search. The static trip points above VM in the table are those of
 ``detector_level`` at tt on the same circuits, where the reading 13 clocks after PKRST on a settled
-tone is 0.85 to 0.90 of the output's fundamental over the four corners.
+tone is 0.85 to 0.90 of the output's fundamental over the four corners. In the channel the
+reading can stand about 0.4 dB higher than in that bench, where a steady differential offset
+is left at the holds (at tt, -79.1 dBm, code 22 reads 78 mV with the output at -1.70 dB, in
+``make sweep`` on commit e9c1ee6), so the locked levels lean low (``doc/agc_corners.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -411,10 +411,10 @@ so the next rise counts as a retry.
        once and clears the guard, then reads low, and the search hunts between the two for ever
        without LOCK.
      - serious
-     - Only a second window in a row in the band clears the guard, and ``fell`` stays set. The
-       reviewer's bench then passed the case, with the bench's own case fixed as well.
-     - the reviewer's Icarus bench (not committed); ``logic`` (3427 checks) and the two logic
-       benches of ``tests/logic`` pass with the fix
+     - Only two windows in a row in the band clear the guard, and ``fell`` stays set. Both must
+       come after the first two windows since the last move, because settling windows can read in
+       the band (W1 below).
+     - ``logic`` and the two logic benches of ``tests/logic``
    * - R5
      - Locked on the lower of two codes across a 3.2 dB gap, a 0.5 dB rise for 3 us cleared the
        guard and cost four gain steps and the LOCK.
@@ -431,6 +431,100 @@ so the next rise counts as a retry.
        ``signoff/pending``.
      - none in CI; the reviewer's Icarus bench shows it
 
+
+Review of the settling-window rule
+----------------------------------
+
+W1 changed the search rule: the first two windows after a move never end a history of reversals,
+and a one-code fall read in a later window arms the guard at once. A reviewer given only the
+specification and the changed plan ran the logic in Icarus around an ideal channel with step tables
+of 1.9 to 2.85 dB and reading errors on the first windows after a move (2,019 to 2,610 levels a
+table from enable, packets that change level while locked, and relocks), and reported W2 to W5.
+The ss_cold case of W1 no longer hunts in that bench. The re-read of W2 changed the rule again, and
+a second reviewer, given the specification and the plan with that change, ran the same kind of
+bench with reading dither of ±0.15 dB a window and errors lasting up to four windows, and reported
+W6 to W9 (its relock case repeats W5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - ss_cold, -59.5 dBm: two settling windows at code 14 read in the band and cleared the
+       reversal history, and codes 13 and 14 alternated for ever.
+     - serious
+     - The rule above, detector wells on VDD, faster comparators.
+     - ``settle_gap``; ``logic``
+   * - W2
+     - With the first window after an S or R step reading 2.6 dB high, a code inside the band
+       reads high twice and the guard holds the code below (-2.5 dB), or the search hunts without
+       LOCK (10 to 14 levels a table).
+     - serious (ideal channel with that error)
+     - This is N1, and ``make sweep`` then found it on transistors (ff, -40 C, -91.5 dBm: code
+       28's first window read 2.3 dB high after every coarse step up, and codes 27 and 28
+       alternated). A high first window after an S or R step is now read again, the next window
+       deciding; the reviewer's proposal also read again a first window in the band, which would
+       delay every lock.
+     - ``logic`` (the re-read case); ``make sweep`` and ``make sweep-fine``
+   * - W3
+     - A guard never expires. Locked at code 21 with 2.4 dB steps, a +1.85 dB step reads high
+       twice and a settled fall arms the guard at once; a later -2.15 dB drop leaves code 20 at
+       -3.6 dB with LOCK high.
+     - serious (ideal channel, steps above 2.5 dB)
+     - Not fixed: the earlier rule reaches the same hold one retry later (worked by hand from
+       the case). The second reviewer found the same with 2.0 dB steps: at -96 dBm a 1.5 dB rise
+       and return leaves code 30 at -2.0 dB with LOCK high (57 of 206 levels outside ±2 dB). A
+       sixth tap near -3.5 dB would bound it. This is R6, kept in ``guard_drift``.
+     - the reviewer's bench (not committed)
+   * - W4
+     - LOCK rises on two settling windows that read in the band and falls when the settled
+       windows read high (31 to 39 levels a table with -0.8 and -0.15 dB on the first two).
+     - moderate
+     - Not fixed: counting no first window toward LOCK delays LOCK by a window at every lock and
+       breaks the search bench's 12 us relock. Kept in ``lock_settling``.
+     - the reviewer's bench (not committed)
+   * - W5
+     - After a lock at R = 0 and code 1, a drop across the whole range reaches its final code in
+       14.7 us and LOCK in 16.7 us, against the 12 us that the search bench asks of its own relock.
+     - moderate (not caused by the change)
+     - Not fixed: a full-span drop needs the pending window and seven re-zeroed moves, 11.5 us
+       before any one-code move. The search bench's relock case passes. Kept in ``relock_span``.
+     - the reviewer's bench (not committed)
+   * - W6
+     - A held code on the -1.25 dB trip reads low (blocked) and in the band by turns; a blocked
+       window and then an in-band one ended the history, and the search went back up and hunted
+       (31 moves in 3200 clocks, 2.6 dB boundary step, -72.85 dBm).
+     - serious
+     - Only two in-band windows in a row, both settled, end the history; a blocked window does
+       not count.
+     - ``logic`` (lower code on its trip)
+   * - W7
+     - The re-read after every re-zero cost a window after each coarse step down from overload,
+       where a high reading is true; with a -0.5 dB error decaying over four windows the output
+       was final at 17.3 us (-10.7 dBm).
+     - serious (ideal channel with that error)
+     - The re-read follows only a move that raised the gain; the ideal-channel sweep of
+       ``tests/logic`` locks within 12.6 us again (14.2 us with the re-read after every move).
+     - ``make test``; ``make sweep``
+   * - W8
+     - With +2.6 dB on the first window after a re-zero and +1.0 dB on the second, a code in the
+       band is re-read, then read high and left, and the guard holds the code below at -2.3 dB
+       (10 to 28 levels a table).
+     - serious (ideal channel with that error)
+     - Not fixed: on transistors the second window read within 0.15 dB of the settled reading
+       where the first read 2.3 dB high (ff, -40 C, -91.5 dBm). Kept in ``rezero_phase``.
+     - the reviewer's bench (not committed)
+   * - W9
+     - The first window after enable is not re-read, although FAST at enable is a re-zero: with
+       +2.6 dB on it, code 35 at +0.8 dB reads high and the loop locks at code 34 (-1.2 dB).
+     - minor
+     - Not fixed; the locked level stays within ±2 dB. Kept in ``enable_reread``.
+     - the reviewer's bench (not committed)
 
 Review of the signed-off channel
 --------------------------------
@@ -500,8 +594,9 @@ the logic's (H6 to H8) and the integrator's views (H11) follow with the work on 
        offset moved the reading by up to 1 dB.
      - serious
      - Input filter on the detector, a long OTA pair and mirror and a 1/2 um charger, and the taps
-       at the middle of the reading's spread. Detector and threshold error at the hold taps 0.12,
-       0.30, 0.13 and 0.14 dB at tt, ss_cold, ss_hot and ff_hot on commit ebde106
+       at the middle of the reading's spread. Static trip error at the hold taps 0.12, 0.30, 0.13
+       and 0.14 dB at tt, ss_cold, ss_hot and ff_hot on commit ebde106, read 13 clocks after PKRST
+       on a settled tone; at the logic's sampling instant the comparators trip later (W1)
        (``doc/failures.rst``). Under mismatch the comparator's 2/1 um mirror left the level at tt
        only 0.30 dB from the limit (-1.70 dB); with a 2/8 um mirror the six samples at tt hold
        -0.18 to +0.36 dB and six at ff_hot (-29.6 dBm) +0.005 to +0.33 dB, 1.6 dB or more from
@@ -553,29 +648,29 @@ the mixer's load and the output offset against the ADC window were found no wors
        then reads up to 1.9 dB high, and at -96.3 dBm a landing at -0.3 dB after an S change reads
        +1.44 dB, steps down to -2.3 dB and the reversal guard holds it there.
      - serious (as worked by hand)
-     - Not fixed. The agc bench at tt with the tone moved by 45, 90 and 135 degrees against the
+     - The agc bench at tt with the tone moved by 45, 90 and 135 degrees against the
        clock locked within -1.10 to +1.18 dB at the six grid levels and at -96.3 dBm (21 runs),
        since the detector trips on the mean of two holds, which takes out most of the decaying
        differential offset. But a sweep run at tt, -88.4 dBm showed it on transistors: after a
        coarse step the first window read 125.9 mV where that code reads 93.4 mV settled, the loop
        stepped back and the guard held the lower code (settled at 18.5 us, ``doc/failures.rst``).
-       The fix belongs to the guard's rules in the same logic (H6, H7): a one-code move read in
-       the first window after a re-zero waits for a second window. Listed as ``rezero_phase`` in
-       ``signoff/pending``.
+       A high reading in the first window after a re-zero now moves nothing and the next window
+       decides (W2 above).
      - ``tone_phase`` runs of the agc bench (outside CI)
    * - N2
      - LOCK can be taken on two windows that both still read up to 0.31 dB high, so the worst
        locked level is 2.31 dB against the 2.0 dB of the level budget.
      - moderate (as worked by hand)
-     - Same as N1. The sweep's worst locked level is 1.43 dB.
+     - Same as N1. The sweep's worst locked level is -1.71 dB.
      - ``make sweep`` (``doc/sweep.rst``)
    * - N3
      - The plan's lock time of 11.5 us leaves out the 8 clocks of FAST after each S or R move; the
        reviewer's worst clean path settles at 14.6 us against the 16 us row.
      - moderate (as worked by hand)
      - The budget is 1.5 + 10 × 1 + 6 × 0.5 = 14.5 us, not 11.5 us. The last sweep's longest
-       settle is 13.0 us (ss_cold, -7.8 dBm); the sweep before it had one run at 18.5 us, a move
-       after lock and the misread of N1 (``doc/failures.rst``).
+       settle is 12.0 us (ss_hot, -7.8 dBm); an earlier sweep had one run at 18.5 us, a move
+       after lock and the misread of N1 (``doc/failures.rst``), and ``make sweep-fine`` has the
+       late moves of ``doc/sweep_fine.rst``.
      - ``agc.settle_us``; ``make sweep``
    * - N4
      - The tone (8 clocks a period) and the clock are locked, and FAST and the windows are whole

@@ -113,8 +113,46 @@ Settled at 18.5 us at tt, -88.4 dBm (make sweep)
    and the decaying step reads high on the mean of the two holds (review row N1). The window read
    above the +1.25 dB tap, the loop stepped back to 27 and the reversal guard held it there. On
    the tree with the 2/8 um comparator mirror (trip 74.24 mV) the same level locks at code 28 at
-   2.5 us, so the sweep has no settle miss, but the misread after a re-zero stands
-   (``rezero_phase`` in ``signoff/pending``).
+   2.5 us, so the sweep has no settle miss. The misread after a re-zero came back at ff, -40 C
+   (below), and a high first window after a re-zero is now read again.
+
+Codes 13 and 14 alternated for ever at ss_cold, -59.5 dBm (agc, settle_gap)
+   The output swapped between +1.57 and -0.8 dB every 6 us and settled at 16.5 us in a 21 us run.
+   At code 14 the first two windows after each re-zero read 95.7 and 103.4 mV against the 100.3 mV
+   of CMP4, the next two 105 mV, and code 13 read 74.4 mV against 74.2 mV. Three causes stacked.
+   The two settling windows read in the band, raised LOCK and, being two in a row, cleared the
+   reversal history, so the rise back from 13 counted as a first retry every time. The holds
+   sagged by about 10 mV between crests, through the gate-to-well capacitance of the OTA's
+   hold-side device, whose well sat on the tail node, so a window's reading depended on where in
+   the tone the logic sampled it. And every comparator tripped late at the sampling instant (CMP3
+   0.45 dB above its level at ss_cold): after each PKRST the second stage's 2/8 um gate had to be
+   recharged on a few mV of overdrive, 206 ns at 3 mV at ss_cold. The logic now lets only settled
+   windows end a history and arms the guard on a settled fall (the logic bench fails on the old
+   rule, 4 moves in 12 windows); the OTA wells sit on VDD; the second stage's device is 0.5/2 um
+   (77 ns); and the hold taps moved 0.05 dB down to the middle of the sampled spread. The run
+   settles at 5.5 us at -0.65 dB. ``make sweep-fine`` (``doc/sweep_fine.rst``, 164 runs) finds no
+   hunt. Where the band lies between the two codes (-59.9 to -59.7 dBm at ss_cold) the reading at
+   code 14 still sits up to 0.55 dB low for a few windows after the re-zero, while the output's
+   differential offset decays, so a locked code moves once and those runs settle at up to 13.5 us.
+
+Codes 27 and 28 alternated every 8 us at ff, -40 C, 1.32 V, -91.5 dBm (make sweep)
+   After the settling-window rule above, the first window after each coarse step up to code 28
+   read 121 mV where code 28 reads about 97 mV settled: the re-zero left every coupling at the
+   tone's value, and the decaying step read as 2.3 dB of extra level (review row N1). Code 28
+   read high, fell to 27, and at 27, whose reading sat on CMP3's trip, a blocked low window and
+   then a window in the band ended the reversal history, so 28 was tried again. The run settled
+   at 16.0 us only because the last visit to 27 came early enough. A high reading in the first
+   window after a move that changed S or R now moves nothing, and the next window decides. The
+   run locks at code 28 at +1.16 dB and settles at 6.5 us.
+
+A locked code moved at 19 us at ss_hot, -58.10 dBm (make sweep-fine, open)
+   Code 14 read 101.0 to 101.5 mV from 8 us on, within 0.5 mV of CMP4's trip, so the comparator
+   was still undecided where the logic samples it and read high in some windows and not in
+   others. Two high reads in a row at 18 and 19 us moved the locked code to 13 (1 dB lower, the
+   13 dB coarse stage of ss_hot), and the run settled at 18.5 us. No rule of the logic that moves
+   a locked code on two windows outside the band can stop this; hysteresis after lock (hold taps
+   switched outward by LOCK) is the fix proposed, not built (``lock_edge_move`` in
+   ``signoff/pending``).
 
 The detector bench's operating point failed (detector_level)
    With FAST high at time 0 no DC method converged, the transient fallback left the fine stage in

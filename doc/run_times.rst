@@ -110,6 +110,20 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 22.5 min
      - 173.5 min
      - 160 agc runs at five corners on the circuits and decks of commit ebde106, outside CI
+   * - ``make sweep-fine JOBS=8``
+     - 27 min
+     - not read
+     - 164 agc runs at four corners on the circuits and logic of commit a84c25c, outside CI, with
+       a few block runs beside it
+   * - ``signoff sim benches/blocks/blocks.toml tap_sampled --corner tt,ss_cold,ss_hot,ff_hot``
+     - 17 min
+     - not read
+     - four runs of a calibration window and 71 level windows each, four workers beside four agc
+       runs, outside CI
+   * - ``signoff sim benches/blocks/blocks.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot``
+     - 19 s
+     - not read
+     - two workers, outside CI
    * - ``signoff sim benches/blocks/blocks.toml detector_level --corner tt,ss_cold,ss_hot,ff_hot``
      - 120 s
      - 420 s

@@ -75,11 +75,15 @@ ss_cold), and ended SIGNOFF PASS for both configurations with exit 0
 ([doc/run_times.rst](doc/run_times.rst)). On 8837e2f, with the longer start-up and noise benches
 and the same circuits, it took 950 s and 94.9 CPU-minutes and again ended SIGNOFF PASS with the
 same figures. The input-level sweep on the same circuits and decks is
-in [doc/sweep.rst](doc/sweep.rst): 157 of 160 runs at the four corners and at ff, -40 C, 1.32 V
-locked within ±2 dB (-1.28 to +1.53 dB) and 13.0 us, and 3 at ss_cold stopped on a simulator
-error that is still open. The detector and its taps, read against the output's fundamental with
-the ADC load in place, are within 0.30 dB at the hold taps at every corner
-(`benches/blocks/detector_level.sp`, [doc/design.rst](doc/design.rst)). The model's dynamic-range
+in [doc/sweep.rst](doc/sweep.rst) (commit e9c1ee6): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
+locked within ±2 dB (-1.71 to +1.24 dB) and 12.0 us, and 1 at ff_hot stopped on a simulator
+error that is still open. The fine sweep of `make sweep-fine` ([doc/sweep_fine.rst](doc/sweep_fine.rst), the same commit),
+in 0.05 dB steps over 2 dB at each corner where the hold band falls between codes 13 and 14, has
+no hunt: 163 of 164 runs locked within ±2 dB and 13.5 us, and at ss_hot, -58.10 dBm a locked code
+that reads on CMP4's trip moved once at 19 us, so that run settled at 18.5 us (`lock_edge_move`
+in `signoff/pending`). At the instant the search logic samples them, the two hold comparators
+read high within 0.16 dB of their levels at every corner (`benches/blocks/tap_sampled.sp`,
+schematic, circuits of a84c25c, [doc/design.rst](doc/design.rst)). The model's dynamic-range
 sweep from -105 to +5 dBm is in [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in
 [doc/datasheet.rst](doc/datasheet.rst).
 
