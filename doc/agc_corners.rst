@@ -71,8 +71,12 @@ beside them.
      - 4.0 us
      - -10.3 to +26.7 mV (sigma 12.1 mV)
 
-Every sample keeps 1.6 dB from the ±2 dB limits. With the comparator's first 2/1 um mirror,
-sample 4 at tt held code 31 at -1.70 dB, 0.30 dB from the limit (``doc/failures.rst``). Three
+These samples are from the tree of 540389d, where every sample kept 1.6 dB from the ±2 dB
+limits. With the comparator's first 2/1 um mirror, sample 4 at tt held code 31 at -1.70 dB,
+0.30 dB from the limit (``doc/failures.rst``). On 0cfccbf, with the detector's wells on VDD, the
+comparator's 0.5/2 um second stage and the changed search, the CI's six tt samples lock within
+-1.70 and +0.35 dB and sample 4 again holds code 31 at -1.70 dB, because the locked levels lean
+low by about 0.4 dB (``doc/design.rst``); the ff_hot samples were not run again. Three
 sigma of the output offset from the ff_hot samples is 22 mV, inside the 30 mV of the budget; the
 tt samples give 36 mV at three sigma. The offset is also held to the ADC window: locked at
 400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full scale, so a

@@ -206,7 +206,8 @@ synchronises its output. Its random offset sets how far the locked level can sit
 band, so the mirror is 2/8 um: at 2 uA its gm is low against the pairs' and its area large, and
 from the kit's mismatch parameters the comparator's offset at its input works out to about 1.2 mV
 (1.1 mV of it from the 4/1 um pairs) against about 2.9 mV with a 2/1 um mirror. The six mismatch
-samples of the CI at tt, -97 dBm lock within -0.18 and +0.36 dB (``doc/agc_corners.rst``). The
+samples of the CI of 0cfccbf at tt, -97 dBm lock within -1.70 and +0.35 dB, the lowest as the
+locked levels lean low (``doc/agc_corners.rst``). The
 second stage's device has the mirror's W/L at a sixteenth of its area (0.5/2 um), because the
 mirror's output falls to ground at every PKRST and climbs back to the trip point on the pairs'
 gm times the overdrive. A hold 3 mV above the tap turns the comparator over in 60 to 91 ns, where

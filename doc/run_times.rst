@@ -102,6 +102,14 @@ below were read from ``time -p`` around the named command on this project's 8-co
        SIGNOFF PASS gieva (25 of 25 rows, lock passed) and gieva_coarse; longest run 178 s of
        wall time (thd, tt), read from the run folders' file times, 2 s under the 3-minute limit
        with eight runs sharing the machine
+   * - ``time -p env CI=true bash .ci/run`` (empty HOME)
+     - 839 s
+     - 5114 s (85.2 min)
+     - clean clone of commit 0cfccbf beside the shared folder (detector wells on VDD, comparator
+       second stage 0.5/2 um, hold taps on the sampled trips, the settling-window and re-read
+       rules, the settle_gap row), exit 0, SIGNOFF PASS gieva (26 of 26 items, lock passed) and
+       gieva_coarse; longest run 129 s of wall time (thd, a tt mismatch sample), longest agc run
+       77 s (ff_hot, -3 dBm), read from the run folders' file times, eight runs sharing the machine
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
@@ -110,11 +118,16 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 22.5 min
      - 173.5 min
      - 160 agc runs at five corners on the circuits and decks of commit ebde106, outside CI
+   * - ``make sweep JOBS=8``
+     - 31 min
+     - not read
+     - 160 agc runs at five corners on commit e9c1ee6, outside CI, with a stray sweep-fine run
+       beside it for the first 8 minutes
    * - ``make sweep-fine JOBS=8``
      - 27 min
      - not read
      - 164 agc runs at four corners on the circuits and logic of commit a84c25c, outside CI, with
-       a few block runs beside it
+       a few block runs beside it; 32 min on e9c1ee6, alone
    * - ``signoff sim benches/blocks/blocks.toml tap_sampled --corner tt,ss_cold,ss_hot,ff_hot``
      - 17 min
      - not read
