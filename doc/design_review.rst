@@ -443,7 +443,7 @@ table from enable, packets that change level while locked, and relocks), and rep
 The ss_cold case of W1 no longer hunts in that bench. The re-read of W2 changed the rule again, and
 a second reviewer, given the specification and the plan with that change, ran the same kind of
 bench with reading dither of ±0.15 dB a window and errors lasting up to four windows, and reported
-W6 to W9 (its relock case repeats W5).
+W6 to W9; its guard case is added to W3 and its relock case repeats W5.
 
 .. list-table::
    :header-rows: 1
@@ -467,8 +467,8 @@ W6 to W9 (its relock case repeats W5).
      - serious (ideal channel with that error)
      - This is N1, and ``make sweep`` then found it on transistors (ff, -40 C, -91.5 dBm: code
        28's first window read 2.3 dB high after every coarse step up, and codes 27 and 28
-       alternated). A high first window after an S or R step is now read again, the next window
-       deciding; the reviewer's proposal also read again a first window in the band, which would
+       alternated). A high first window after a move that raised the gain is now read again, the
+       next window deciding (W7); the reviewer's proposal also read again a first window in the band, which would
        delay every lock.
      - ``logic`` (the re-read case); ``make sweep`` and ``make sweep-fine``
    * - W3

@@ -124,9 +124,9 @@ Codes 13 and 14 alternated for ever at ss_cold, -59.5 dBm (agc, settle_gap)
    reversal history, so the rise back from 13 counted as a first retry every time. The holds
    sagged by about 10 mV between crests, through the gate-to-well capacitance of the OTA's
    hold-side device, whose well sat on the tail node, so a window's reading depended on where in
-   the tone the logic sampled it. And every comparator tripped late at the sampling instant (CMP3
-   0.45 dB above its level at ss_cold): after each PKRST the second stage's 2/8 um gate had to be
-   recharged on a few mV of overdrive, 206 ns at 3 mV at ss_cold. The logic now lets only settled
+   the tone the logic sampled it. And every comparator tripped late at the sampling instant: after
+   each PKRST the second stage's 2/8 um gate had to be recharged on a few mV of overdrive, 206 ns
+   at 3 mV at ss_cold (comp_delay). The logic now lets only settled
    windows end a history and arms the guard on a settled fall (the logic bench fails on the old
    rule, 4 moves in 12 windows); the OTA wells sit on VDD; the second stage's device is 0.5/2 um
    (77 ns); and the hold taps moved 0.05 dB down to the middle of the sampled spread. The run
@@ -142,8 +142,9 @@ Codes 27 and 28 alternated every 8 us at ff, -40 C, 1.32 V, -91.5 dBm (make swee
    read high, fell to 27, and at 27, whose reading sat on CMP3's trip, a blocked low window and
    then a window in the band ended the reversal history, so 28 was tried again. The run settled
    at 16.0 us only because the last visit to 27 came early enough. A high reading in the first
-   window after a move that changed S or R now moves nothing, and the next window decides. The
-   run locks at code 28 at +1.16 dB and settles at 6.5 us.
+   window after a move that raised the gain now moves nothing, and the next window decides, and
+   a blocked low window no longer counts toward ending the history. The run locks at code 28 at
+   +1.16 dB and settles at 6.5 us (``make sweep`` on e9c1ee6).
 
 A locked code moved at 19 us at ss_hot, -58.10 dBm (make sweep-fine, open)
    Code 14 read 101.0 to 101.5 mV from 8 us on, within 0.5 mV of CMP4's trip, so the comparator
