@@ -447,6 +447,23 @@ module gieva_logic_tb;
                     level_name(last_read), code, r));
   endtask
 
+  // From enable at -60 dBm with the band made between codes 13 and 14: code 13 held at 16 us and
+  // for 12 windows more, with LOCK too where asked
+  task automatic held_between(input string what, input bit with_lock);
+    int changes, falls;
+    enable(-60.0);
+    wait_until(enabled_at + LOCK_NS);
+    check(code == 13 && r == 2 && (lock === 1'b1 || !with_lock), what,
+          with_lock ? "code 13 R 2 LOCK 1" : "code 13 R 2",
+          $sformatf("code %0d R %0d LOCK %b", code, r, lock));
+    changes = code_changes;
+    falls   = lock_falls;
+    #(12.0 * WINDOW_NS);
+    check(code_changes == changes && (lock_falls == falls || !with_lock),
+          {what, ": the next 12 windows"}, with_lock ? "no move and LOCK held" : "no move",
+          $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
+  endtask
+
   // waits up to a limit for the code, R and FAST given
   bit found;
 
@@ -516,44 +533,18 @@ module gieva_logic_tb;
     high_code = 14;
     low_code  = 13;
     forced_rf = 2;
-    enable(-60.0);
-    wait_until(enabled_at + LOCK_NS);
-    check(code == 13 && r == 2 && lock === 1'b1, "band between codes 13 and 14",
-          "code 13 R 2 LOCK 1", $sformatf("code %0d R %0d LOCK %b", code, r, lock));
-    changes = code_changes;
-    falls   = lock_falls;
-    #(12.0 * WINDOW_NS);
-    check(code_changes == changes && lock_falls == falls,
-          "band between codes 13 and 14: the next 12 windows", "no move and LOCK held",
-          $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
+    held_between("band between codes 13 and 14", 1'b1);
 
     // The same band, with the first two windows at code 14 after each entry read in the band
     // while the output settles: they raise LOCK but must not end the reversal history.
     in_band_reads = 2;
-    enable(-60.0);
-    wait_until(enabled_at + LOCK_NS);
-    check(code == 13 && r == 2 && lock === 1'b1, "band between codes, settling windows in the band",
-          "code 13 R 2 LOCK 1", $sformatf("code %0d R %0d LOCK %b", code, r, lock));
-    changes = code_changes;
-    falls   = lock_falls;
-    #(12.0 * WINDOW_NS);
-    check(code_changes == changes && lock_falls == falls,
-          "band between codes, settling windows in the band: the next 12 windows",
-          "no move and LOCK held",
-          $sformatf("%0d moves, %0d LOCK falls", code_changes - changes, lock_falls - falls));
+    held_between("band between codes, settling windows in the band", 1'b1);
     in_band_reads = 0;
 
     // The same band, with code 13 on the -1.25 dB trip, reading low and in the band by turns:
     // a blocked low window and an in-band one must not end the history.
     low_dithers = 1'b1;
-    enable(-60.0);
-    wait_until(enabled_at + LOCK_NS);
-    check(code == 13 && r == 2, "band between codes, lower code on its trip",
-          "code 13 R 2", $sformatf("code %0d R %0d", code, r));
-    changes = code_changes;
-    #(12.0 * WINDOW_NS);
-    check(code_changes == changes, "band between codes, lower code on its trip: the next 12 windows",
-          "no move", $sformatf("%0d moves", code_changes - changes));
+    held_between("band between codes, lower code on its trip", 1'b0);
     low_dithers = 1'b0;
     high_code     = -1;
     low_code      = -1;
