@@ -110,6 +110,14 @@ below were read from ``time -p`` around the named command on this project's 8-co
        rules, the settle_gap row), exit 0, SIGNOFF PASS gieva (26 of 26 items, lock passed) and
        gieva_coarse; longest run 129 s of wall time (thd, a tt mismatch sample), longest agc run
        77 s (ff_hot, -3 dBm), read from the run folders' file times, eight runs sharing the machine
+   * - the same
+     - 911 s
+     - 5648 s (94.1 min)
+     - clean clone of commit bdb58bc (the logic bench's three between-codes cases in one task, the
+       same checks, and documents since 0cfccbf), exit 0, SIGNOFF PASS gieva (26 of 26 items,
+       lock passed) and gieva_coarse, the same figures; longest run 145 s of wall time (thd,
+       ss_cold and a tt mismatch sample). The two runs of nearly the same tree differ by 9
+       CPU-minutes, so the margin to 100 is about 6 minutes, not 15
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
