@@ -28,14 +28,15 @@ xbpd pd pd_in vdd 0 sg13g2_buf_1
 * search logic
 aindig [cmp5_b cmp4_b cmp3_b cmp2_b cmp1_b pd clk] [dc5 dc4 dc3 dc2 dc1 dpd dclk] to_digital
 asearch [dc5 dc4 dc3 dc2 dc1 dpd dclk]
-+ [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1] search
-aoutdig [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1]
-+ [lock_a fast_a pkrst_a r1_a r0_a t2_a t1_a t0_a s4_a s3_a s2_a s1_a] to_analog
++ [dwide dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1] search
+aoutdig [dwide dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1]
++ [wide_a lock_a fast_a pkrst_a r1_a r0_a t2_a t1_a t0_a s4_a s3_a s2_a s1_a] to_analog
 .model search d_cosim simulation="$ROOT/build/cosim/gieva_search_cosim.so" delay=100p
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * logic to analog through standard cells
+xbwide wide wide_a vdd 0 sg13g2_buf_1
 xblock lock lock_a vdd 0 sg13g2_buf_1
 xbfast fast fast_a vdd 0 sg13g2_buf_1
 xbrst pkrst pkrst_a vdd 0 sg13g2_buf_1
@@ -63,7 +64,7 @@ binn inn_src 0 v = 0.6 - (v(ifd) + {mixer_offset}) / 2
 rinp inp_src inp 500
 rinn inn_src inn 500
 
-xcore inp inn outp outn vref pd fast pkrst s1 s2 s3 s4 t0 t1 t2
+xcore inp inn outp outn vref pd fast pkrst s1 s2 s3 s4 t0 t1 t2 wide
 + cmp1 cmp2 cmp3 cmp4 cmp5 vdd 0 gieva_core
 
 xbc1 cmp1_b cmp1 vdd 0 sg13g2_buf_1
@@ -99,15 +100,15 @@ xcsn adcn 0 cap_cmim w=18.26u l=18.26u m=1
 set xtrtol=7
 save v(outp) v(outn) v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(vdd)
 + v(fast) v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b)
-+ v(xcore.pkp) v(xcore.pkn) v(xcore.vm)
++ v(xcore.pkp) v(xcore.pkn) v(xcore.vm) v(wide)
 tran 10n 21u 0 10n
 let vout = v(outp) - v(outn)
 wrdata agc_out.txt vout
 
-* the loop, one row a timepoint: code bits, R, lock, fast, pkrst, comparators, holds
+* the loop, one row a timepoint: code bits, R, lock, fast, pkrst, comparators, holds, wide
 wrdata agc_loop.txt v(s1) v(s2) v(s3) v(s4) v(t0) v(t1) v(t2) v(r0) v(r1) v(lock) v(fast)
 + v(pkrst) v(cmp1_b) v(cmp2_b) v(cmp3_b) v(cmp4_b) v(cmp5_b) v(xcore.pkp) v(xcore.pkn)
-+ v(xcore.vm)
++ v(xcore.vm) v(wide)
 let last = length(v(vdd)) - 1
 let high = v(vdd)[last] / 2
 let n_final = (v(s1)[last] gt high) + (v(s2)[last] gt high) + (v(s3)[last] gt high) + (v(s4)[last] gt high)

@@ -10,6 +10,7 @@ xbpd pd pd_lvl vdd 0 sg13g2_buf_1
 xbfast fast fast_lvl vdd 0 sg13g2_buf_1
 xhi s_hi vdd 0 sg13g2_tiehi
 xlo pkrst vdd 0 sg13g2_tielo
+xlw wide vdd 0 sg13g2_tielo
 
 * fine code through standard cells, stepped with alter
 vt0 t0_lvl 0 0
@@ -43,7 +44,7 @@ icmp 0 outp dc 0 ac 0
 icmn 0 outn dc 0 ac 0
 
 * detector and its ladder, comparator inputs left open
-xladder vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
+xladder vref vm th1 th2 th3 th4 th5 wide pdb vdd 0 gieva_ladder
 xpeak outp outn vm pkp pkn pkrst fast ibpk pd pdb vdd 0 gieva_peak
 
 * ADC sampling load in track

@@ -26,11 +26,12 @@ vfast fast_lvl 0 pwl(0 0 {t_ramp} {vdd} {t_ramp + t_fast} {vdd} {t_ramp + t_fast
 xbpd pd pd_lvl vdd 0 sg13g2_buf_1
 xbfast fast fast_lvl vdd 0 sg13g2_buf_1
 xlo pkrst vdd 0 sg13g2_tielo
+xlw wide vdd 0 sg13g2_tielo
 
 * maximum gain, the search logic's start code
 xhi s_hi vdd 0 sg13g2_tiehi
 
-xcore inp inn outp outn vref pd fast pkrst s_hi s_hi s_hi s_hi s_hi s_hi s_hi
+xcore inp inn outp outn vref pd fast pkrst s_hi s_hi s_hi s_hi s_hi s_hi s_hi wide
 + cmp1 cmp2 cmp3 cmp4 cmp5 vdd 0 gieva_core
 
 * comparator outputs load a standard cell each

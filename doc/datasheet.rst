@@ -49,10 +49,13 @@ The analog core is ``gieva_core`` (``spice/gieva_core.spice``) and the logic ``g
    * - T0 to T2
      - in
      - fine word from the logic, 0 to 14 dB in 2 dB steps
+   * - LOCK
+     - in
+     - from the logic: moves the two hold taps 0.2 dB outward, to -1.45 and +1.45 dB
    * - CMP1 to CMP5
      - out
      - comparator word to the logic: the detector's reading above -14, -6, -1.25, +1.25 and
-       +6 dB of the target
+       +6 dB of the target (-1.45 and +1.45 dB while LOCK is high)
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V

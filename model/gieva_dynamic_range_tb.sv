@@ -25,7 +25,7 @@ module gieva_dynamic_range_tb #(
   gieva_model `ifdef GIEVA_MODEL_PARAMETERS #(`GIEVA_MODEL_PARAMETERS) `endif channel (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .vref(vref),
     .pd(pd), .fast(fast), .pkrst(pkrst),
-    .s1(s[1]), .s2(s[2]), .s3(s[3]), .s4(s[4]), .t0(t[0]), .t1(t[1]), .t2(t[2]),
+    .s1(s[1]), .s2(s[2]), .s3(s[3]), .s4(s[4]), .t0(t[0]), .t1(t[1]), .t2(t[2]), .wide(wide),
     .cmp1(cmp[1]), .cmp2(cmp[2]), .cmp3(cmp[3]), .cmp4(cmp[4]), .cmp5(cmp[5]),
     .vdd(vdd), .vss(vss)
   );

@@ -2,7 +2,7 @@
 // fine stage are each a coupling high-pass, a gain, a low-pass and a soft limit; FAST re-zeroes
 // every coupling network to its input; the detector tracks each side's peak through its
 // own coupling network and charges its hold toward the crest, and the comparators trip on the
-// mean of the two holds against the ladder's taps.
+// mean of the two holds against the ladder's taps, whose hold taps WIDE moves outward.
 // The model steps every DT_NS. Its figures come from block runs at one corner (scripts/model.tcl);
 // the defaults are those of tt.
 
@@ -53,7 +53,11 @@ module gieva_model #(
   parameter real TAP2_V         = 0.04307,
   parameter real TAP3_V         = 0.07736,
   parameter real TAP4_V         = 0.1046,
-  parameter real TAP5_V         = 0.1836
+  parameter real TAP5_V         = 0.1836,
+
+  // hold taps while WIDE is high, 0.2 dB outside the band
+  parameter real TAP3_WIDE_V    = 0.07560,
+  parameter real TAP4_WIDE_V    = 0.1070
 ) (
   input  real  inp,
   input  real  inn,
@@ -70,6 +74,7 @@ module gieva_model #(
   input  logic t0,
   input  logic t1,
   input  logic t2,
+  input  logic wide,
   output logic cmp1,
   output logic cmp2,
   output logic cmp3,
@@ -231,8 +236,8 @@ module gieva_model #(
     held = vref > 0.1 ? (peak_p + peak_n) / 2.0 * VREF_V / vref : 0.0;
     cmp1 = powered && held > TAP1_V;
     cmp2 = powered && held > TAP2_V;
-    cmp3 = powered && held > TAP3_V;
-    cmp4 = powered && held > TAP4_V;
+    cmp3 = powered && held > (wide === 1'b1 ? TAP3_WIDE_V : TAP3_V);
+    cmp4 = powered && held > (wide === 1'b1 ? TAP4_WIDE_V : TAP4_V);
     cmp5 = powered && held > TAP5_V;
   end
 

@@ -18,7 +18,7 @@ module gieva_model_gain_tb;
   gieva_model `ifdef GIEVA_MODEL_PARAMETERS #(`GIEVA_MODEL_PARAMETERS) `endif dut (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .vref(vref),
     .pd(pd), .fast(fast), .pkrst(pkrst),
-    .s1(s1), .s2(s2), .s3(s3), .s4(s4), .t0(t0), .t1(t1), .t2(t2),
+    .s1(s1), .s2(s2), .s3(s3), .s4(s4), .t0(t0), .t1(t1), .t2(t2), .wide(1'b0),
     .cmp1(cmp1), .cmp2(cmp2), .cmp3(cmp3), .cmp4(cmp4), .cmp5(cmp5),
     .vdd(vdd), .vss(vss)
   );

@@ -3,7 +3,8 @@
 // RF step R toward the hold band. Any change of S or R first re-zeroes every coupled node (fast),
 // an overload acts as soon as it is seen, and lock is asserted after two windows in the hold
 // band. The first two windows after a move may read a settling output, so they never end the
-// history of reversals, and a high first window after a re-zero that raised the gain is read again.
+// history of reversals or widen the hold taps (wide), and a high first window after a re-zero
+// that raised the gain is read again.
 
 `timescale 1ns / 1ps
 
@@ -16,7 +17,8 @@ module gieva_search (
   output logic [1:0] r,
   output logic       pkrst,
   output logic       fast,
-  output logic       lock
+  output logic       lock,
+  output logic       wide
 );
 
   localparam logic [4:0] STARTUP_CLOCKS = 5'd24;
@@ -181,6 +183,7 @@ module gieva_search (
       fast      <= 1'b1;
       pkrst     <= 1'b0;
       lock      <= 1'b0;
+      wide      <= 1'b0;
       count     <= STARTUP_CLOCKS - 5'd1;
       fell      <= 1'b0;
       retried   <= 1'b0;
@@ -211,6 +214,10 @@ module gieva_search (
         if (quiet) begin
           pending <= 1'b0;
           if (held_once) lock <= 1'b1;
+          // The hold taps move 0.2 dB out (wide) on the first settled window in the band, so a
+          // code that reads on a trip is held, while one locked on settling windows is still
+          // judged on the narrow band once it has settled.
+          if (level == HOLD && age[1]) wide <= 1'b1;
           // Two windows in a row in the band end any history of reversals: the guard serves only a
           // band that falls between two codes, where no settled window reads in the band. The
           // first two windows after a move can read in the band while the output settles, so
@@ -235,6 +242,7 @@ module gieva_search (
             t     <= t_next;
             r     <= r_next;
             lock    <= 1'b0;
+            wide    <= 1'b0;
             fell    <= one_down;
             retried <= one_up;
             // A fall read in a settled window, or a second fall after a retry, means the band

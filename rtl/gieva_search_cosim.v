@@ -4,7 +4,7 @@
 
 module gieva_search_cosim (
   input  wire [6:0]  in,
-  output wire [11:0] out
+  output wire [12:0] out
 );
 
   gieva_search search (
@@ -16,7 +16,8 @@ module gieva_search_cosim (
     .r     (out[8:7]),
     .pkrst (out[9]),
     .fast  (out[10]),
-    .lock  (out[11])
+    .lock  (out[11]),
+    .wide  (out[12])
   );
 
 endmodule

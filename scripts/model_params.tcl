@@ -121,6 +121,9 @@ proc model::parameters {coarse fine peak} {
     for {set i 1} {$i <= 5} {incr i} {
         dict set params TAP${i}_V [expr {[lindex $taps [expr {$i - 1}]] - $vm}]
     }
+    lassign [take $peak peak_wide_taps 2] wide_low wide_high
+    dict set params TAP3_WIDE_V [expr {$wide_low - $vm}]
+    dict set params TAP4_WIDE_V [expr {$wide_high - $vm}]
     dict set params VREF_V 0.7
     return $params
 }

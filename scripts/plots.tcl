@@ -87,7 +87,7 @@ foreach row [measure::read_table [required [file join $folder agc_out.txt]] 2] {
 }
 set output [write_data lock_out $rows]
 set rows {}
-foreach row [measure::read_table [required [file join $folder agc_loop.txt]] 40] {
+foreach row [measure::read_table [required [file join $folder agc_loop.txt]] 42] {
     set bits {}
     foreach column {1 3 5 7 9 11 13} {
         lappend bits [expr {[lindex $row $column] > 0.6 ? 1 : 0}]

@@ -74,6 +74,7 @@ proc block_figures {} {
         dict set fine fine_$t [list [expr {2.0 * $t - 0.4}] 70e3 [expr {57e6 - 6e6 * $t}]]
     }
     set peak [dict create peak_vm 0.25 peak_taps {0.265 0.294 0.328 0.355 0.434} peak_fl 140e3 \
+        peak_wide_taps {0.326 0.357} \
         peak_0.1 {0.1 0.0986 330e-9 0.0978 0.0971} peak_0.05 {0.05 0.0481 330e-9 0.0478 0.0471}]
     return [list $coarse $fine $peak]
 }
@@ -88,6 +89,16 @@ test parameters-fine "each T keeps its own upper edge" -body {
     set params [model::parameters {*}[block_figures]]
     format "%.3g %.3g" [dict get $params FINE0_FH_HZ] [dict get $params FINE7_FH_HZ]
 } -result {5.7e+07 1.5e+07}
+
+test parameters-wide "the widened hold taps are above VM, low tap first" -body {
+    set params [model::parameters {*}[block_figures]]
+    format "%.3f %.3f" [dict get $params TAP3_WIDE_V] [dict get $params TAP4_WIDE_V]
+} -result {0.076 0.107}
+
+test parameters-wide-missing "a detector run without its widened taps fails" -body {
+    lassign [block_figures] coarse fine peak
+    model::parameters $coarse $fine [dict remove $peak peak_wide_taps]
+} -returnCodes error -result {no figure peak_wide_taps}
 
 test parameters-missing "a missing detector run fails" -body {
     lassign [block_figures] coarse fine peak

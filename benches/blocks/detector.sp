@@ -14,6 +14,7 @@ vrst rsti 0 pwl(0 0 1.5u 0 1.501u 1.2 1.56u 1.2 1.561u 0 3.5u 0 3.501u 1.2 3.56u
 xb1 pd pdi vdd 0 sg13g2_buf_1
 xb2 fast fasti vdd 0 sg13g2_buf_1
 xb3 pkrst rsti vdd 0 sg13g2_buf_1
+xb4 wide 0 vdd 0 sg13g2_buf_1
 xi1 pdb pd vdd 0 sg13g2_inv_1
 * output stand-in: a tone at VREF through 2 kohm
 vsp sp 0 dc 0.7 sin(0.7 {amp} 2e6 0 0 90)
@@ -26,7 +27,7 @@ ib2 vdd ib2 5u
 ib3 vdd ib3 5u
 ib4 vdd ib4 5u
 ib5 vdd ib5 5u
-xlad vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
+xlad vref vm th1 th2 th3 th4 th5 wide pdb vdd 0 gieva_ladder
 xpk outp outn vm pkp pkn pkrst fast ibpk pd pdb vdd 0 gieva_peak
 xcmp pkp pkn th1 th2 th3 th4 th5 c1 c2 c3 c4 c5 ib1 ib2 ib3 ib4 ib5 pd pdb vdd 0 gieva_cmpbank
 .option method=gear reltol=1e-4

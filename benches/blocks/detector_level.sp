@@ -10,11 +10,13 @@ rref vref_src vref 100
 * PKRST until three clocks in and the read 13 clocks after it, as the search logic reads. PKRST
 * is high from the start so the holds have a DC path.
 vpd pd_lvl 0 0
+vwide wide_lvl 0 0
 vfast fast_lvl 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 vrst rst_lvl 0 dc {vdd} pwl(0 {vdd} 0.6875u {vdd} 0.6885u 0)
 xbpd pd pd_lvl vdd 0 sg13g2_buf_1
 xbfast fast fast_lvl vdd 0 sg13g2_buf_1
 xbrst pkrst rst_lvl vdd 0 sg13g2_buf_1
+xbwide wide wide_lvl vdd 0 sg13g2_buf_1
 vs s 0 {vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -25,7 +27,7 @@ xbias pd fast pdb fastb vrepl ibc1 ibc2 ibc3 ibc4 ibcm ibota ibfb ibpk
 xcmbuf vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
 xdrive inp inn c4p c4n vcm s fastb ibc4 pd pdb vdd 0 gieva_coarse
 xfine c4p c4n outp outn vref t0 t1 t2 fastb ibota ibfb pd pdb vdd 0 gieva_fine
-xladder vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
+xladder vref vm th1 th2 th3 th4 th5 wide pdb vdd 0 gieva_ladder
 xpeak outp outn vm pkp pkn pkrst fast ibpk pd pdb vdd 0 gieva_peak
 xcmp pkp pkn th1 th2 th3 th4 th5 cmp1 cmp2 cmp3 cmp4 cmp5 ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5
 + pd pdb vdd 0 gieva_cmpbank

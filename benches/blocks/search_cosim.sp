@@ -27,14 +27,15 @@ Vpin pin 0 pwl(0 -97 21u -97 21.01u -79 41u -79 41.01u -59 61u -59 61.01u -35
 * search logic
 Ain [c5a c4a c3a c2a c1a pd_a clk_a] [dc5 dc4 dc3 dc2 dc1 dpd dclk] to_digital
 Asearch [dc5 dc4 dc3 dc2 dc1 dpd dclk]
-+ [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1] search
-Aout [dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1]
-+ [lock_b fast_b pkrst_b r1_b r0_b t2_b t1_b t0_b s4_b s3_b s2_b s1_b] to_analog
++ [dwide dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1] search
+Aout [dwide dlock dfast dpkrst dr1 dr0 dt2 dt1 dt0 ds4 ds3 ds2 ds1]
++ [wide_b lock_b fast_b pkrst_b r1_b r0_b t2_b t1_b t0_b s4_b s3_b s2_b s1_b] to_analog
 .model search d_cosim simulation="$ROOT/build/cosim/gieva_search_cosim.so" delay=100p
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * control nets through standard cells
+Xwide wide wide_b vdd 0 sg13g2_buf_1
 Xlock lock lock_b vdd 0 sg13g2_buf_1
 Xfast fast fast_b vdd 0 sg13g2_buf_1
 Xpkrst pkrst pkrst_b vdd 0 sg13g2_buf_1
@@ -56,10 +57,11 @@ Blevel level_raw 0 V = v(pin) + 16*v(rf) - 2 + 2*v(k) + 4
 Rlevel level_raw level 1k
 Clevel level 0 50p
 
-* comparator taps in dB
+* comparator taps in dB, the hold taps 0.2 dB further out while WIDE is high
+Bhold hold 0 V = 1.25 + 0.2 * v(wide) / {vdd}
 Bc5 c5a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) - 6) / 0.05))
-Bc4 c4a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) - 1.25) / 0.05))
-Bc3 c3a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) + 1.25) / 0.05))
+Bc4 c4a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) - v(hold)) / 0.05))
+Bc3 c3a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) + v(hold)) / 0.05))
 Bc2 c2a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) + 6) / 0.05))
 Bc1 c1a 0 V = {vdd} * (0.5 + 0.5*tanh((v(level) + 14) / 0.05))
 

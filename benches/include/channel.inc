@@ -30,7 +30,9 @@ xbt0 t0 t0_lvl vdd 0 sg13g2_buf_1
 xbt1 t1 t1_lvl vdd 0 sg13g2_buf_1
 xbt2 t2 t2_lvl vdd 0 sg13g2_buf_1
 
-xcore inp inn outp outn vref pd fast pkrst s1 s2 s3 s4 t0 t1 t2
+xlo wide vdd 0 sg13g2_tielo
+
+xcore inp inn outp outn vref pd fast pkrst s1 s2 s3 s4 t0 t1 t2 wide
 + cmp1 cmp2 cmp3 cmp4 cmp5 vdd 0 gieva_core
 
 * comparator outputs load a standard cell each

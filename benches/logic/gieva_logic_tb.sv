@@ -52,19 +52,20 @@ module gieva_logic_tb;
   logic [4:1] s;
   logic [2:0] t;
   logic [1:0] r;
-  logic pkrst, fast, lock;
+  logic pkrst, fast, lock, wide;
 
   gieva_model channel (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn), .vref(vref),
     .pd(pd), .fast(fast), .pkrst(pkrst),
-    .s1(s[1]), .s2(s[2]), .s3(s[3]), .s4(s[4]), .t0(t[0]), .t1(t[1]), .t2(t[2]),
+    .s1(s[1]), .s2(s[2]), .s3(s[3]), .s4(s[4]), .t0(t[0]), .t1(t[1]), .t2(t[2]), .wide(wide),
     .cmp1(channel_cmp[1]), .cmp2(channel_cmp[2]), .cmp3(channel_cmp[3]), .cmp4(channel_cmp[4]),
     .cmp5(channel_cmp[5]),
     .vdd(vdd), .vss(vss)
   );
 
   gieva_search search (
-    .clk(clk), .pd(pd), .cmp(cmp), .s(s), .t(t), .r(r), .pkrst(pkrst), .fast(fast), .lock(lock)
+    .clk(clk), .pd(pd), .cmp(cmp), .s(s), .t(t), .r(r), .pkrst(pkrst), .fast(fast), .lock(lock),
+    .wide(wide)
   );
 
   always #31.25 clk = ~clk;
@@ -138,7 +139,8 @@ module gieva_logic_tb;
   endfunction
 
   function automatic string outputs_text();
-    return $sformatf("S %b T %0d R %0d FAST %b PKRST %b LOCK %b", s, t, r, fast, pkrst, lock);
+    return $sformatf("S %b T %0d R %0d FAST %b PKRST %b LOCK %b WIDE %b", s, t, r, fast, pkrst, lock,
+                     wide);
   endfunction
 
   // checks
@@ -155,8 +157,8 @@ module gieva_logic_tb;
   endtask
 
   task automatic check_reset(input string what);
-    check({s, t, r, fast, pkrst, lock} === {4'b1111, 3'd7, 2'd2, 1'b1, 1'b0, 1'b0}, what,
-          "S 1111 T 7 R 2 FAST 1 PKRST 0 LOCK 0", outputs_text());
+    check({s, t, r, fast, pkrst, lock, wide} === {4'b1111, 3'd7, 2'd2, 1'b1, 1'b0, 1'b0, 1'b0},
+          what, "S 1111 T 7 R 2 FAST 1 PKRST 0 LOCK 0 WIDE 0", outputs_text());
   endtask
 
   // Comparator override: a window reads at least high, or two codes at one R read high and low.
@@ -189,7 +191,7 @@ module gieva_logic_tb;
   logic [4:1] s_before;
   logic [2:0] t_before;
   logic [1:0] r_before;
-  logic       fast_before, lock_before, pkrst_before;
+  logic       fast_before, lock_before, wide_before, pkrst_before;
   int   read;
   int   phase = OFF;
   int   edges, pulses, pulse_edge, pulse_clocks, fast_pulses;
@@ -201,6 +203,7 @@ module gieva_logic_tb;
   int   decisions = 0, code_changes = 0, outside_reads = 0, locked_outside = 0;
   int   lock_rises = 0, lock_falls = 0;
   int   last_read = HOLD;
+  int   age = 0;           // windows decided since the last move or enable
   real  enabled_at = 0.0;
   int   reached [0:CASES-1];
   event decided;
@@ -264,7 +267,7 @@ module gieva_logic_tb;
 
   task automatic judge();
     int  here, rf, want_code, want_rf, reach, next_armed;
-    bit  want_lock, want_fast, quiet;
+    bit  want_lock, want_wide, want_fast, quiet;
     here       = code_of(s_before, t_before);
     rf         = r_before;
     want_code  = here;
@@ -313,6 +316,14 @@ module gieva_logic_tb;
     end
     want_fast = coarse_of(want_code) != coarse_of(here) || want_rf != rf;
 
+    // the hold taps widen on a window in the band after the first two since a move
+    want_wide = wide_before;
+    if (want_code != here || want_rf != rf) want_wide = 1'b0;
+    else if (read == HOLD && age >= 2) want_wide = 1'b1;
+    check(wide === want_wide, $sformatf("WIDE after window %0d at S %b T %0d reading %s", age + 1,
+                                        s_before, t_before, level_name(read)),
+          $sformatf("WIDE %b", want_wide), $sformatf("WIDE %b", wide));
+
     check({s, t, r, fast, lock} === {coarse_of(want_code), 3'(fine_of(want_code)), 2'(want_rf),
                                       want_fast, want_lock},
           $sformatf("window at S %b T %0d R %0d LOCK %b reading %s", s_before, t_before, r_before,
@@ -326,8 +337,10 @@ module gieva_logic_tb;
       last_move_up  = r > rf || (r == rf && code > here);
       last_one_down = read == HIGH && code == here - 1 && r == rf;
       windows_here  = 0;
+      age           = 0;
     end else begin
       windows_here = windows_here + 1;
+      age          = age + 1;
     end
     last_quiet   = quiet;
     armed        = next_armed;
@@ -349,8 +362,8 @@ module gieva_logic_tb;
       check($realtime - enabled_at > 1500.0 && $realtime - enabled_at < 1500.0 + 3.0 * CLOCK_NS,
             "FAST after enable", "1.5 us to 1.69 us",
             $sformatf("%0.3f us", ($realtime - enabled_at) / 1000.0));
-      check({s, t, r, lock} === {4'b1111, 3'd7, 2'd2, 1'b0}, "start after FAST",
-            "S 1111 T 7 R 2 LOCK 0", state_text(s, t, r, fast, lock));
+      check({s, t, r, lock, wide} === {4'b1111, 3'd7, 2'd2, 1'b0, 1'b0}, "start after FAST",
+            "S 1111 T 7 R 2 LOCK 0 WIDE 0", outputs_text());
     end else begin
       check(edges >= 8, "re-zero after a change of S or R", "8 clocks or more",
             $sformatf("%0d clocks", edges));
@@ -372,6 +385,7 @@ module gieva_logic_tb;
     r_before     = r;
     fast_before  = fast;
     lock_before  = lock;
+    wide_before  = wide;
     pkrst_before = pkrst;
     #1;
     if (pd !== 1'b0) begin
@@ -385,12 +399,13 @@ module gieva_logic_tb;
         fresh_window  = 1'b0;
         last_one_down = 1'b0;
         last_quiet    = 1'b0;
+        age           = 0;
         start_window();
       end
       edges = edges + 1;
       moved = {s, t, r} !== {s_before, t_before, r_before};
       if (phase != WINDOW) begin
-        if (moved || lock !== lock_before) steady = 1'b0;
+        if (moved || lock !== lock_before || wide !== wide_before) steady = 1'b0;
         if (pkrst !== 1'b0) fast_pulses = fast_pulses + 1;
         if (fast === 1'b0) end_fast();
         else if (fast !== 1'b1) steady = 1'b0;
@@ -402,7 +417,8 @@ module gieva_logic_tb;
           end
           pulse_clocks = pulse_clocks + 1;
         end
-        if (edges == 16 || moved || lock !== lock_before || fast !== fast_before) judge();
+        if (edges == 16 || moved || lock !== lock_before || wide !== wide_before
+            || fast !== fast_before) judge();
       end
     end
   end

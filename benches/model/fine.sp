@@ -6,6 +6,7 @@ rref vref_src vref 100
 vpd pd 0 0
 vfast fast 0 0
 vrst pkrst 0 {vdd}
+vwide wide 0 0
 vs s 0 0
 vt0 t0 0 0
 vt1 t1 0 0
@@ -15,7 +16,7 @@ xbias pd fast pdb fastb vrepl ibc1 ibc2 ibc3 ibc4 ibcm ibota ibfb ibpk
 xcmbuf vrepl vcm vcm ibcm pd pdb vdd 0 gieva_cmbuf
 xdrive inp inn c4p c4n vcm s fastb ibc4 pd pdb vdd 0 gieva_coarse
 xfine c4p c4n outp outn vref t0 t1 t2 fastb ibota ibfb pd pdb vdd 0 gieva_fine
-xladder vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
+xladder vref vm th1 th2 th3 th4 th5 wide pdb vdd 0 gieva_ladder
 xpeak outp outn vm pkp pkn pkrst fast ibpk pd pdb vdd 0 gieva_peak
 xswp outp adcg adcp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xswn outn adcg adcn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -3,11 +3,12 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.7
 rref vref_src vref 100
 vpd pd 0 0
+vwide wide 0 0
 vfast fast 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vrst pkrst 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 xbias pd fast pdb fastb vrepl ibc1 ibc2 ibc3 ibc4 ibcm ibota ibfb ibpk
 + ibcmp1 ibcmp2 ibcmp3 ibcmp4 ibcmp5 vdd 0 gieva_bias
-xladder vref vm th1 th2 th3 th4 th5 pdb 0 gieva_ladder
+xladder vref vm th1 th2 th3 th4 th5 wide pdb vdd 0 gieva_ladder
 xpeak outp outn vm pkp pkn pkrst fast ibpk pd pdb vdd 0 gieva_peak
 rc1 ibc1 0 1g
 rc2 ibc2 0 1g
@@ -39,6 +40,13 @@ op
 let high = v(vdd)
 echo "peak_vm = $&v(vm)"
 echo "peak_taps = $&v(th1) $&v(th2) $&v(th3) $&v(th4) $&v(th5)"
+
+* hold taps widened, as a locked loop sets them
+alter vwide dc = $&high
+op
+echo "peak_wide_taps = $&v(th3) $&v(th4)"
+alter vwide dc = 0
+let high = v(vdd)
 
 * coupling corner with FAST low
 alter @vfast[pwl] = [ 0 0 1u 0 ]

@@ -19,6 +19,7 @@ module search_relock_tb;
   logic       pkrst;
   logic       fast;
   logic       lock;
+  logic       wide;
 
   real    pin;
   real    front;
@@ -39,7 +40,8 @@ module search_relock_tb;
     .r     (r),
     .pkrst (pkrst),
     .fast  (fast),
-    .lock  (lock)
+    .lock  (lock),
+    .wide  (wide)
   );
 
   always #31.25 clk = ~clk;
@@ -50,7 +52,8 @@ module search_relock_tb;
     front = pin + 16.0 * r - 2.0 + 4.0;
     if (front > 9.54) front = 9.54;
     level = front + 2.0 * k;
-    cmp   = {level > 6.0, level > 1.25, level > -1.25, level > -6.0, level > -14.0};
+    cmp   = {level > 6.0, level > (wide ? 1.45 : 1.25), level > (wide ? -1.45 : -1.25), level > -6.0,
+             level > -14.0};
   end
 
   // code moves in the last 8 us of the second packet, and whether lock fell at all

@@ -13,6 +13,7 @@ module search_reset_tb;
   logic       pkrst;
   logic       fast;
   logic       lock;
+  logic       wide;
   logic       unknown;
 
   integer seed      = 7;
@@ -31,13 +32,14 @@ module search_reset_tb;
     .r     (r),
     .pkrst (pkrst),
     .fast  (fast),
-    .lock  (lock)
+    .lock  (lock),
+    .wide  (wide)
   );
 
   always #31.25 clk = ~clk;
 
   // Icarus 13 misreads $isunknown of a concatenation of these nets, so reduce them instead.
-  assign unknown = (^{s, t, r, pkrst, fast, lock}) === 1'bx;
+  assign unknown = (^{s, t, r, pkrst, fast, lock, wide}) === 1'bx;
 
   // outputs on every falling edge out of PD
   always @(negedge clk)
@@ -66,7 +68,7 @@ module search_reset_tb;
     #5;
     check(!unknown, "known outputs in PD");
     check(s == 4'b1111 && t == 3'd7 && r == 2'd2, "maximum gain in PD");
-    check(fast && !pkrst && !lock, "fast high in PD");
+    check(fast && !pkrst && !lock && !wide, "fast high in PD");
 
     // hold band from release: lock after start-up and two windows
     cmp = 5'b00111;

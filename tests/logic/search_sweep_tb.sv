@@ -18,6 +18,7 @@ module search_sweep_tb;
   logic       pkrst;
   logic       fast;
   logic       lock;
+  logic       wide;
 
   real    pin;
   real    level;
@@ -38,7 +39,8 @@ module search_sweep_tb;
     .r     (r),
     .pkrst (pkrst),
     .fast  (fast),
-    .lock  (lock)
+    .lock  (lock),
+    .wide  (wide)
   );
 
   always #31.25 clk = ~clk;
@@ -47,7 +49,8 @@ module search_sweep_tb;
   always @* begin
     k     = 7 * (s[4] + s[3] + s[2] + s[1]) + t;
     level = pin + 2.0 * k + 16.0 * r - 2.0 + 4.0;
-    cmp   = {level > 6.0, level > 1.25, level > -1.25, level > -6.0, level > -14.0};
+    cmp   = {level > 6.0, level > (wide ? 1.45 : 1.25), level > (wide ? -1.45 : -1.25), level > -6.0,
+             level > -14.0};
   end
 
   initial begin
