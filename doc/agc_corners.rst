@@ -149,16 +149,19 @@ Input-level sweep
 specification's ranges, not a locked corner; ``benches/sweep.toml``) at 32 levels from -97.7 to
 -2.3 dBm, none of them on the six levels of the function rows, and writes ``doc/sweep.rst``. The
 table committed now comes from one run of that target on the circuits, logic and decks of commit
-e9c1ee6 (gieva_coarse extracted, every other leaf on its schematic, 160 runs on 8 workers).
+78b9fd9 (gieva_coarse extracted, every other leaf on its schematic, the hold taps widened by WIDE,
+160 runs on 6 workers).
 
-Of the 160 runs, 159 locked within ±2 dB and within 16 us: the levels lay between -1.71 dB
-(ff_hot, -29.5 dBm) and +1.24 dB (ss_cold, -69.8 dBm), and the longest settle was 12.0 us
-(ss_hot, -7.8 dBm). The locked levels sit about 0.4 dB lower than on earlier trees: at tt,
--79.1 dBm code 22 reads 78 mV, 0.4 dB above CMP3's trip, with the output at -1.70 dB, so the
-channel's own reading stands higher than ``tap_sampled``'s drive stage shows (``doc/design.rst``).
-One run stopped with 'Timestep too small' at 2.94 us, in overload early in the search, and left
-no figures, so it is listed as a miss (ff_hot at -17.1 dBm; ``agc_timestep`` in
-``signoff/pending``).
+Of the 160 runs, 159 locked within ±2 dB and within 16 us: the levels lay between -1.67 dB
+(tt, -79.1 dBm) and +1.24 dB (ss_cold, -69.8 dBm), and the longest settle was 12.0 us
+(ss_hot, -7.8 dBm). One run stopped with 'Timestep too small' at 3.11 us and left no figures, so
+it is listed as a miss (ff_hot at -38.8 dBm; ``agc_timestep`` in ``signoff/pending``).
+
+On commit e9c1ee6, before the widened taps, 159 locked within -1.71 and +1.24 dB and 12.0 us and
+one stopped (ff_hot at -17.1 dBm, 2.94 us, in overload early in the search). The locked levels
+sit about 0.4 dB lower than on trees before e9c1ee6: at tt, -79.1 dBm code 22 reads 78 mV, 0.4 dB
+above CMP3's trip, with the output at -1.70 dB, so the channel's own reading stands higher than
+``tap_sampled``'s drive stage shows (``doc/design.rst``).
 
 On commit ebde106, 157 locked within -1.28 and +1.53 dB and 13.0 us and three stopped (ss_cold at
 -29.5, -14.0 and -4.7 dBm). The run before, on commit 6eaa9b8 (2/1 um comparator mirror, chgtol 1 pC): 155 of 160 locked

@@ -49,13 +49,13 @@ The analog core is ``gieva_core`` (``spice/gieva_core.spice``) and the logic ``g
    * - T0 to T2
      - in
      - fine word from the logic, 0 to 14 dB in 2 dB steps
-   * - LOCK
+   * - WIDE
      - in
      - from the logic: moves the two hold taps 0.2 dB outward, to -1.45 and +1.45 dB
    * - CMP1 to CMP5
      - out
      - comparator word to the logic: the detector's reading above -14, -6, -1.25, +1.25 and
-       +6 dB of the target (-1.45 and +1.45 dB while LOCK is high)
+       +6 dB of the target (-1.45 and +1.45 dB while WIDE is high)
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -69,6 +69,10 @@ The analog core is ``gieva_core`` (``spice/gieva_core.spice``) and the logic ``g
      - out
      - high after two windows in a row in the hold band; where the band falls between two codes
        it can rise on two settling windows and fall once before the final code (Known limits)
+   * - wide
+     - out
+     - to WIDE: high from the first window in the hold band that is the third or later since a
+       move, low at every move
 
 Operating conditions
 --------------------
@@ -219,7 +223,8 @@ Model and logic
 gieva_core, for the chip's simulations. Each coarse stage and the fine stage is a coupling
 high-pass, a gain, a low-pass and a soft limit; FAST re-zeroes the coupling networks
 to their inputs; the detector's hold charges toward each side's crest through its own coupling network
-and droops; the comparators trip on the mean of the two holds against the ladder's taps. Its
+and droops; the comparators trip on the mean of the two holds against the ladder's taps, with the
+two hold taps where WIDE puts them. Its
 defaults are the typical corner's. The model bench (``scripts/model.tcl``) runs the coarse chain,
 the fine stage and the detector with its ladder as blocks at each corner, sets the model's
 parameters from them, and holds the model's gain at every code against the channel's transistors
@@ -305,10 +310,11 @@ Known limits
 Open items stand in ``signoff/pending``, among them: a few agc runs outside the sign-off's levels
 stop on a simulator error ('timestep too small', 1 of 160 runs of ``make sweep``, at ff_hot); a reversal guard armed where the band falls between two
 codes can hold the lower code while the input drifts or steps down (review rows R6 and W3); LOCK can rise on two
-settling windows and fall once where the band falls between two codes (W4); a level that puts
-a locked code on a hold tap's trip point can move that code once, late (at ss_hot, -58.10 dBm,
-at 19 us, so that run settles at 18.5 us; ``doc/sweep_fine.rst``); and a weak packet
+settling windows and fall once where the band falls between two codes (W4); a weak packet
 after a strong one across the whole range, without power-down, takes up to 14.7 us to its final
-code on an ideal channel (W5). The model's sweep holds
+code on an ideal channel (W5). The hold comparators' 0.2 dB of hysteresis holds a code that reads
+on a trip while the window-to-window spread of the reading stays within about ±0.1 dB (about
+±0.05 dB in the transistor runs), and a level that drifts after lock can stand 0.2 dB outside
+the hold band before the code follows (X3, X4). The model's sweep holds
 up to 15 levels at ss_hot 0.01 to 0.16 dB below the band, where a 13 dB coarse stage meets seven
 fine steps (``doc/dynamic_range.rst``).

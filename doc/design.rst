@@ -200,17 +200,23 @@ is left at the holds (at tt, -79.1 dBm, code 22 reads 78 mV with the output at -
      - 15.3 mV
      - +1.77 dB, ss_cold
 
-While LOCK is high the two hold comparators take taps 0.2 dB further out, 232 and 168 ohm along
-the string, through NMOS switches of about 5 kohm at ss_cold. We need this hysteresis because a
-comparator with under a millivolt of overdrive is still undecided where the logic samples it. At
-ss_hot, -58.10 dBm, code 14 read 100.6 to 101.5 mV from window to window against CMP4's trip at
-about 101.2 mV, and two high reads in a row 18 us after enable moved the locked code. LOCK falls
-at every move, so the search and every lock are decided on the ±1.25 dB taps, and a locked code
-moves only once its level has left that band by 0.2 dB. At the sampling instant the widened taps
-read high at SAMPLED_LOCKED (``tap_sampled`` with ``--at locked=1`` on the circuits of commit
-COMMIT_LOCKED, 0.1 dB windows, schematic), about 0.2 dB outside the ±1.25 dB taps' figures. The
-price is a locked level that can stand 0.2 dB further from the target, where the level drifts
-after lock or LOCK rises on windows that still settle (review row W4).
+The hold comparators have hysteresis. While the logic's WIDE output is high, CMP4 and CMP3 take
+taps 0.2 dB further out, 232 and 168 ohm along the string, through NMOS switches of about 5 kohm
+at ss_cold. A comparator with under a millivolt of overdrive is still undecided where the logic
+samples it, and on a fixed band a code that reads on a trip is moved by the first two high reads
+in a row, however late they come. At ss_hot, -58.10 dBm, code 14 read 100.6 to 101.5 mV from
+window to window against CMP4's trip at about 101.2 mV, and two high reads at 18 and 19 us moved
+the locked code. WIDE rises on the first window in the band that is the third or later since a
+move, and falls at every move. The search and the choice of every code are therefore made on the
+±1.25 dB taps and on settled windows, and once a settled window has read the code in the band,
+it moves only when its level reads 0.2 dB beyond that band twice in a row. LOCK alone would not
+do, because it can rise on the two settling windows after a move (review rows W4 and X1). At the
+sampling instant the widened taps read high 0.15 to 0.25 dB outside the ±1.25 dB levels, CMP3 at
+-1.49 to -1.29 dB and CMP4 at +1.40 to +1.50 dB over the four corners (``signoff sim
+benches/blocks/blocks.toml tap_sampled --at wide_taps=1`` at tt, ss_cold, ss_hot and ff_hot on
+commit 78b9fd9, 0.1 dB windows, schematic). The locked level under a steady input still lies
+within the ±1.25 dB band, and a level that drifts after lock can stand 0.2 dB further out before
+the code moves.
 
 Each comparator (gieva_comp) is two PMOS-input pairs, one for each hold against the tap, summed
 into an NMOS mirror, then a second gain stage and an inverter. It is not clocked, and the logic
@@ -231,7 +237,8 @@ Search logic
 ------------
 
 ``rtl/gieva_search.sv`` holds the move table, the reversal rule and the rule that a locked loop
-moves only after two windows outside the hold band, which LOCK widens by 0.2 dB on each side. A one-code rise that undoes a one-code fall
+moves only after two windows outside the hold band, which WIDE moves 0.2 dB out on each side
+once a settled window has read the code in the band. A one-code rise that undoes a one-code fall
 is taken once, to read that code again. If it reads high a second time the band falls between the
 two codes and the lower one is held. A fall read in a settled window, the third after a move or
 later, holds the lower code at once. Two windows in a row in the band end that history, so a

@@ -526,6 +526,87 @@ W6 to W9; its guard case is added to W3 and its relock case repeats W5.
      - Not fixed; the locked level stays within ±2 dB. Kept in ``enable_reread``.
      - the reviewer's bench (not committed)
 
+Review of the widened hold taps
+-------------------------------
+
+The hold comparators gained 0.2 dB of hysteresis (``doc/design.rst``, Level detection). A
+reviewer given only the specification and the plan with the taps switched by LOCK ran the logic in
+Icarus around an ideal channel (step tables of 2 dB, 1.9 dB with 2.85 dB coarse boundaries and
+random 1.9 to 2.85 dB, reading errors on the first two windows after a re-zero, dither of ±0.05
+to ±0.15 dB a window, sweeps of 701 to 2,121 levels) and reported X1 to X6. The taps then took
+their own line, WIDE, and a second reviewer, given the specification and the plan with WIDE,
+ran the same kind of bench with five step tables (boundary steps from 1.0 to 2.85 dB), runs of
+64 us and each case against the same logic with WIDE tied low, and reported X7 to X9 and cases
+that repeat X2, X3, X5, W3, W4 and W8. At ±0.05 dB, the spread of a settled reading on
+transistors, the second bench found no constant level that settles later than 16 us with WIDE
+(640 levels, five tables, three error pairs), where 2 to 6 levels a configuration did with the
+taps fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - Taps switched by LOCK: LOCK rose on the two settling windows at code 21, the settled level
+       sat at -1.45 dB, and two reads of -1.46 dB moved the code at 25.9 us (2 dB table, ±0.05 dB).
+     - serious (caused by that form)
+     - WIDE rises only on a window in the band that is the third or later since a move.
+     - ``logic`` (WIDE every window); the second reviewer's bench
+   * - X2
+     - A code held by the guard with its level on the -1.25 dB trip reads in the band by chance
+       twice, the history ends, and the search hunts (2.85 dB boundary, ±0.05 dB, 24 of 24 runs
+       late with the taps fixed).
+     - serious (not caused by the change)
+     - Cured by WIDE at ±0.05 dB (0 of 24 late): the first window in the band widens the taps, so
+       the code then reads in the band.
+     - the reviewers' benches (not committed)
+   * - X3
+     - With a reading spread of ±0.15 dB the 0.2 dB hysteresis is too small: a locked code at
+       -1.35 dB moves at 44 us, and a guard-held code at -1.375 dB hunts once widened windows end
+       its history (2 and 2.85 dB tables).
+     - moderate (caused by the change)
+     - Not fixed: both need a spread above ±0.1 dB, and the transistor runs show about ±0.05 dB.
+       Kept in ``wide_spread``.
+     - the second reviewer's bench (not committed)
+   * - X4
+     - A level that drifts after lock can stand at ±1.45 dB before the code moves, so the plan's
+       budget adds to 2.2 dB. With a +0.55 dB reading offset and a fade of -0.02 dB/us the
+       output reached -2.10 dB for up to 5 us, against -1.90 dB with the taps fixed.
+     - moderate (caused by the change)
+     - Not fixed: a steady input still locks on the ±1.25 dB taps, which the function rows
+       judge. Kept in ``wide_budget``.
+     - the second reviewer's bench (not committed)
+   * - X5
+     - A high first window after a re-zero that lowered the gain moves a code too far. With
+       +2.6 dB on it and a 2.85 dB coarse boundary the search never locks (7 of 2,120 levels); after
+       a +0.5 dB step it dips one code for 1 us (taps fixed).
+     - serious (not caused by the change)
+     - Not fixed: a re-read after every re-zero costs a window after each step down from
+       overload (W7). Part of ``rezero_phase``.
+     - the reviewers' benches (not committed)
+   * - X6
+     - If the windows after a fine move also read +2.0 and +0.3 dB high, the guard holds a code
+       2 to 2.8 dB low (204 of 640 levels).
+     - moderate (conditional)
+     - Not fixed: a fine move changes neither S nor R and re-zeroes nothing. Whether its first
+       windows read a step on transistors has not been measured. Part of ``rezero_phase``.
+     - the second reviewer's bench (not committed)
+   * - X7
+     - At the ends of the range (maximum gain reading -1.5 dB, or code 0 at R = 0 reading
+       +1.3 dB) LOCK never rises, because the window asks for a move that cannot be made.
+     - minor (not caused by the change)
+     - Not fixed; the level is the nearest the channel can reach. Kept in ``lock_range_ends``.
+     - the second reviewer's bench (not committed)
+
+The guard that never follows a falling level (W3, both reviewers), the second window after a
+raising re-zero read as settled (W8) and LOCK rising on settling windows (W4) were found again and
+stay as they are listed.
+
 Review of the signed-off channel
 --------------------------------
 

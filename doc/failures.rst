@@ -146,14 +146,16 @@ Codes 27 and 28 alternated every 8 us at ff, -40 C, 1.32 V, -91.5 dBm (make swee
    a blocked low window no longer counts toward ending the history. The run locks at code 28 at
    +1.16 dB and settles at 6.5 us (``make sweep`` on e9c1ee6).
 
-A locked code moved at 19 us at ss_hot, -58.10 dBm (make sweep-fine, open)
+A locked code moved at 19 us at ss_hot, -58.10 dBm (make sweep-fine)
    Code 14 read 101.0 to 101.5 mV from 8 us on, within 0.5 mV of CMP4's trip, so the comparator
    was still undecided where the logic samples it and read high in some windows and not in
    others. Two high reads in a row at 18 and 19 us moved the locked code to 13 (1 dB lower, the
-   13 dB coarse stage of ss_hot), and the run settled at 18.5 us. No rule of the logic that moves
-   a locked code on two windows outside the band can stop this; hysteresis after lock (hold taps
-   switched outward by LOCK) is the fix proposed, not built (``lock_edge_move`` in
-   ``signoff/pending``).
+   13 dB coarse stage of ss_hot), and the run settled at 18.5 us. No rule that moves a locked
+   code on two windows outside a fixed band can stop this. The hold comparators now have 0.2 dB
+   of hysteresis, switched in the ladder by the logic's WIDE output. Driven by LOCK, it let a code
+   locked on settling windows move late at the widened trip (review row X1), so WIDE waits for a
+   settled window in the band. The level now holds code 14 at +1.05 dB and settles at 4.0 us, and
+   the whole fine sweep (``make sweep-fine`` on 78b9fd9) has no miss.
 
 The detector bench's operating point failed (detector_level)
    With FAST high at time 0 no DC method converged, the transient fallback left the fine stage in

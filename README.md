@@ -15,7 +15,7 @@ INP/INN ──▶[coarse]─▶[coarse]─▶[coarse]─▶[coarse]─▶[fine]�
             each AC-coupled, Rp to VCM, 14 or 0 dB           │
 bias ─▶ replica level ─▶[cmbuf]─▶ VCM                        └──▶[peak]──▶[comparators x5]
 PD ──▶[bias]──▶ bias currents, PDB, FASTB                   PKRST ▲      ▲ ladder taps off VREF
-CLK, PD ──▶ search logic ◀── CMP[5:1]  ──▶ S[4:1] T[2:0] R[1:0] PKRST FAST LOCK
+CLK, PD ──▶ search logic ◀── CMP[5:1]  ──▶ S[4:1] T[2:0] R[1:0] PKRST FAST LOCK WIDE
 ```
 
 ## Ports
@@ -76,15 +76,16 @@ whole `.ci/run` took 839 s on 8 cores and 85.2 CPU-minutes, longest single run 1
 mismatch sample), and ended SIGNOFF PASS for both configurations with exit 0
 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits, logic and
 decks is
-in [doc/sweep.rst](doc/sweep.rst) (commit e9c1ee6): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
-locked within ±2 dB (-1.71 to +1.24 dB) and 12.0 us, and 1 at ff_hot stopped on a simulator
-error that is still open. The locked levels sit about 0.4 dB lower than on earlier trees, because
+in [doc/sweep.rst](doc/sweep.rst) (commit 78b9fd9): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
+locked within ±2 dB (-1.67 to +1.24 dB) and 12.0 us, and 1 at ff_hot, -38.8 dBm stopped on a
+simulator error that is still open. The locked levels sit about 0.4 dB lower than on earlier trees, because
 in the channel the detector's reading stands higher than the tap bench shows
-([doc/agc_corners.rst](doc/agc_corners.rst)). The fine sweep of `make sweep-fine` ([doc/sweep_fine.rst](doc/sweep_fine.rst), the same commit),
+([doc/agc_corners.rst](doc/agc_corners.rst)). The fine sweep of `make sweep-fine` ([doc/sweep_fine.rst](doc/sweep_fine.rst), commit 78b9fd9),
 in 0.05 dB steps over 2 dB at each corner where the hold band falls between codes 13 and 14, has
-no hunt: 163 of 164 runs locked within ±2 dB and 13.5 us, and at ss_hot, -58.10 dBm a locked code
-that reads on CMP4's trip moved once at 19 us, so that run settled at 18.5 us (`lock_edge_move`
-in `signoff/pending`). At the instant the search logic samples them, the two hold comparators
+no hunt and no late move: 164 of 164 runs locked within ±2 dB (-1.10 to +1.30 dB) and settled
+within 11.5 us. A code whose reading sits on a hold comparator's trip is held by the comparators'
+0.2 dB of hysteresis, which the logic's WIDE output switches in once a settled window has read
+the code in the band. At the instant the search logic samples them, the two hold comparators
 read high within 0.16 dB of their levels at every corner (`benches/blocks/tap_sampled.sp`,
 schematic, circuits of a84c25c, [doc/design.rst](doc/design.rst)). The model's dynamic-range
 sweep from -105 to +5 dBm is in [doc/dynamic_range.rst](doc/dynamic_range.rst), and the datasheet in
