@@ -25,8 +25,10 @@ vadc adcg 0 1.9
 .include $ROOT/benches/include/channel_nodeset.inc
 * The 16 ns limit and the breakpoints hold the step, so trtol = 20 and chgtol = 1 pC keep the
 * truncation and charge tests from cutting it further (285 to 197 timepoints a code at tt in a
-* 2.5 us run, the worst code within 0.02 dB).
-.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12
+* 2.5 us run, the worst code within 0.02 dB). A comparator whose hold crosses its tap slowly can
+* stop the step ('timestep too small' at tt, mismatch sample 3, code 8), so every node gets
+* 1 Tohm to ground, as in the agc deck.
+.option method=gear reltol=1e-3 trtol=20 chgtol=1e-12 rshunt=1e12
 .control
 op
 let level = v(vdd)

@@ -371,6 +371,15 @@ Runs that stop on 'timestep too small' (agc, open)
    serve, because signoff voids every run whose log holds the stop. The cause is still open
    (``agc_timestep`` in ``signoff/pending``).
 
+A thd mismatch sample stopped on 'timestep too small' (thd, CI of 28fdfe5)
+   The ladder's new switches and inverter changed the order of the mismatch draws, so the tt
+   samples became other samples. Sample 3 stopped at code 8, 0.255 us into the run, with 'trouble
+   with node vref', as CMP2's output crossed mid-supply: the hold's mean crossed TH2 by under a
+   millivolt for 60 ns, and that comparator's edge, fed back through its input pair to the
+   ladder, stopped the step. The run stops at the same point alone and from time 0. With 1 Tohm
+   from every node to ground (rshunt, as the agc deck has it) it completes all 40 codes in 96 s,
+   and the nominal and six tt samples read -49.16 and -49.43 to -48.50 dBc.
+
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
    Below -14 dB the RF gain now rises first: R, R and k + 7 four times, 11.65 us.
