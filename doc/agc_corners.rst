@@ -76,7 +76,12 @@ limits. With the comparator's first 2/1 um mirror, sample 4 at tt held code 31 a
 0.30 dB from the limit (``doc/failures.rst``). On 0cfccbf, with the detector's wells on VDD, the
 comparator's 0.5/2 um second stage and the changed search, the CI's six tt samples lock within
 -1.70 and +0.35 dB and sample 4 again holds code 31 at -1.70 dB, because the locked levels lean
-low by about 0.4 dB (``doc/design.rst``); the ff_hot samples were not run again. Three
+low by about 0.4 dB (``doc/design.rst``); the ff_hot samples were not run again. The ladder's
+switches and inverter of 78b9fd9 changed the order of the mismatch draws, so the six tt samples
+of the CI of 1572c09 are new samples. They lock within -1.92 and +0.37 dB. Sample 1 holds code 31
+at -1.92 dB, 0.08 dB from the limit, and reads 78.7 mV in the band from its first settled
+window on, with holds of 69 and 88 mV, so its detector reads the output about 1 dB high and the
+widened taps play no part in where it locks. Three
 sigma of the output offset from the ff_hot samples is 22 mV, inside the 30 mV of the budget; the
 tt samples give 36 mV at three sigma. The offset is also held to the ADC window: locked at
 400 mVpp the differential output peaks at 200 mV against the ADC's 400 mV full scale, so a

@@ -102,7 +102,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/gieva.toml`` made by ``.ci/run`` on a clean
-clone of commit 0cfccbf, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
+clone of commit 1572c09, which ended SIGNOFF PASS. gieva_coarse is extracted from its layout in
 all four places and every other leaf is its transistor schematic; the model row compares the model
 with that same netlist.
 
@@ -143,13 +143,13 @@ with that same netlist.
      - -1.01 to +0.68
      - -1.57 to +0.88
      - -1.06 to +0.76
-     - -1.27 to +0.31
+     - -1.26 to +0.31
      - within ±2
    * - enable to within 1 dB of final, six inputs (us)
      - 4.0 to 9.5
-     - 3.0 to 10.0
+     - 3.0 to 9.0
      - 2.5 to 9.0
-     - 4.5 to 8.5
+     - 5.0 to 8.5
      - at most 16
    * - fine stage loop phase margin, worst code (deg)
      - 67.6
@@ -202,13 +202,14 @@ with that same netlist.
 
 Supply power at maximum gain is 0.92 mW at tt (row: at most 1.2 mW), and the power-down current
 0.60 uA at ff_hot (row: at most 2 uA). Under mismatch at tt (10 samples of gain, 6 of THD and 6 of
-the agc run at -97 dBm) the worst line deviation is 0.23 dB, the worst THD -48.7 dBc and the
-locked levels lie within -1.70 and +0.35 dB. At ss_cold, -59.5 dBm, where the hold band falls
+the agc run at -97 dBm) the worst line deviation is 0.22 dB, the worst THD -48.5 dBc and the
+locked levels lie within -1.92 and +0.37 dB, the lowest sample 0.08 dB from the row because its
+detector reads about 1 dB high under mismatch. At ss_cold, -59.5 dBm, where the hold band falls
 between codes 13 and 14, the output is within 1 dB of final 5.5 us after enable. The gain range misses the 70 dB stretch row at tt, ss_hot and ff_hot, and
 the noise misses its stretch row at every corner; both are printed by every sign-off. The start-up
 events are a 1 us and a 100 us supply ramp with PD low and a PD pulse after each. The rows for the
 bias outputs and VCM alone are printed by the same start-up runs of the clean-clone CI of 8837e2f,
-on the same bias and buffer; every other row of the table is from the CI of 0cfccbf.
+on the same bias and buffer; every other row of the table is from the CI of 1572c09.
 
 The mixer sees a differential input impedance at 2 MHz of 401 kohm in parallel with 99 fF at tt
 and maximum gain (49 fF at code 0), and 266 to 576 kohm with 92 to 112 fF over the four corners
@@ -230,10 +231,10 @@ the fine stage and the detector with its ladder as blocks at each corner, sets t
 parameters from them, and holds the model's gain at every code against the channel's transistors
 at the same corner.
 
-The search logic passes its self-checking bench around the model (``benches/logic``, 3562 checks,
+The search logic passes its self-checking bench around the model (``benches/logic``, 4960 checks,
 no failure), its reset test in Icarus (no unknown output after reset or after PD), and the kit's
-stock OpenROAD flow (``flow/``, ``scripts/flow.tcl``): 431 cells, routed with no routing, DRC or
-antenna violation, and a worst slack of 4.706 ns for setup and 0.118 ns for hold over the slow
+stock OpenROAD flow (``flow/``, ``scripts/flow.tcl``): 455 cells after clock-tree synthesis, routed with no routing, DRC or
+antenna violation, and a worst slack of 4.711 ns for setup and 0.125 ns for hold over the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The DRC count leaves
 out the deck's density rules, which a bare block cannot meet without fill, and the corners use
 the flow platform's Liberty (revision 0.1.3; the kit under ``PDK_ROOT`` carries 0.1.4).

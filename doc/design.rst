@@ -224,8 +224,8 @@ synchronises its output. Its random offset sets how far the locked level can sit
 band, so the mirror is 2/8 um: at 2 uA its gm is low against the pairs' and its area large, and
 from the kit's mismatch parameters the comparator's offset at its input works out to about 1.2 mV
 (1.1 mV of it from the 4/1 um pairs) against about 2.9 mV with a 2/1 um mirror. The six mismatch
-samples of the CI of 0cfccbf at tt, -97 dBm lock within -1.70 and +0.35 dB, the lowest as the
-locked levels lean low (``doc/agc_corners.rst``). The
+samples of the CI of 1572c09 at tt, -97 dBm lock within -1.92 and +0.37 dB, the lowest as its
+detector reads about 1 dB high and the locked levels lean low (``doc/agc_corners.rst``). The
 second stage's device has the mirror's W/L at a sixteenth of its area (0.5/2 um), because the
 mirror's output falls to ground at every PKRST and climbs back to the trip point on the pairs'
 gm times the overdrive. A hold 3 mV above the tap turns the comparator over in 60 to 91 ns, where
@@ -252,11 +252,11 @@ raises R first while R is below 2, because a 16 dB RF step from there lands belo
 overload the channel. Only then does the coarse code climb 14 dB a window. A weak packet that
 follows a strong one without power-down is reached in R, R and four coarse moves, and relocks in
 11.65 us in the search bench, where climbing the code first took 13.07 us. Any other up move due
-at k = 35 raises R while R is below 2. A high reading in the first window after a re-zero moves
-nothing and the next window decides, because the decaying step that each re-zero leaves in the
+at k = 35 raises R while R is below 2. A high reading in the first window after a re-zero that
+raised the gain moves nothing and the next window decides, because the decaying step that each re-zero leaves in the
 couplings can read as 2 dB or more of extra level (review row N1). Across -105 to -1 dBm in
-0.25 dB steps the logic locks within 14.2 us of enable on an ideal channel (Icarus bench
-``tests/logic/search_sweep_tb.sv``), the worst case at -10.5 dBm.
+0.25 dB steps the logic locks within 12.6 us of enable on an ideal channel (Icarus bench
+``tests/logic/search_sweep_tb.sv`` in ``make test``), the worst case at -7.75 dBm.
 
 Layout of gieva_coarse
 ----------------------

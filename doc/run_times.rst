@@ -118,6 +118,17 @@ below were read from ``time -p`` around the named command on this project's 8-co
        lock passed) and gieva_coarse, the same figures; longest run 145 s of wall time (thd,
        ss_cold and a tt mismatch sample). The two runs of nearly the same tree differ by 9
        CPU-minutes, so the margin to 100 is about 6 minutes, not 15
+   * - the same
+     - 741 s
+     - 4472 s (74.5 min)
+     - clean clone of commit 28fdfe5 (the hold taps widened by the logic's WIDE), exit 1, SIGNOFF
+       FAIL gieva: thd_mismatch lost tt sample 3 to 'timestep too small'; every other item passed
+   * - the same
+     - 735 s
+     - 4301 s (71.7 min)
+     - clean clone of commit 1572c09 (thd with rshunt), exit 0, SIGNOFF PASS gieva (26 of 26
+       items, lock passed) and gieva_coarse; longest run 113 s of wall time (search, tt), thd
+       runs 93 to 98 s, read from the run folders' file times
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
@@ -136,6 +147,20 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - not read
      - 164 agc runs at four corners on the circuits and logic of commit a84c25c, outside CI, with
        a few block runs beside it; 32 min on e9c1ee6, alone
+   * - ``make sweep JOBS=6``
+     - 25.9 min
+     - 151.8 min
+     - 160 agc runs at five corners on commit 78b9fd9, outside CI, with two tap_sampled runs beside
+       it
+   * - ``make sweep-fine JOBS=7``
+     - 27.7 min
+     - 157.2 min
+     - 164 agc runs at four corners on commit 78b9fd9, outside CI, with an Icarus review bench
+       beside it
+   * - ``signoff sim benches/blocks/blocks.toml tap_sampled ... --at wide_taps=1 -j 2``
+     - 21.5 min
+     - 41.8 min
+     - the four corners on commit 78b9fd9, beside ``make sweep``, outside CI
    * - ``signoff sim benches/blocks/blocks.toml tap_sampled --corner tt,ss_cold,ss_hot,ff_hot``
      - 17 min
      - not read

@@ -40,7 +40,7 @@ The analog top is `gieva_core` (`spice/gieva_core.spice`), and the search logic 
 
 Every figure below comes from one `signoff run signoff/gieva.toml` over the four corners of
 `signoff/gieva.limits.toml` (tt; ss at 1.08 V, -40 C and 85 C; ff at 1.32 V, 85 C), made by
-`.ci/run` on a clean clone of commit 0cfccbf. gieva_coarse is the netlist extracted from its
+`.ci/run` on a clean clone of commit 1572c09. gieva_coarse is the netlist extracted from its
 layout in all four places; every other leaf is its transistor schematic. The run writes the whole
 table to `build/signoff/gieva/spec/table.md`. Every binding row is met; the two stretch rows (70 dB
 of range, 15 nV/rtHz) are missed and printed. Open items (later work, open review faults and a
@@ -53,7 +53,7 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 | -3 dB bandwidth at maximum gain | bw | 9.9 MHz | 7.6 MHz, ss_cold | at least 4 MHz |
 | worst THD at 400 mVpp out, 40 codes | thd | -49.2 dBc | -43.9 dBc, ff_hot | below -40 dBc |
 | locked level against 400 mVpp, six input levels | agc | -1.01 to +0.68 dB | -1.57 dB, ss_cold, -97 dBm | within ±2 dB |
-| lock time, six input levels | agc | 9.5 us | 10.0 us, ss_cold, -3 dBm | at most 16 us |
+| lock time, six input levels | agc | 9.5 us | 9.5 us, tt, -3 dBm | at most 16 us |
 | lock time where the hold band falls between codes 13 and 14 | agc | | 5.5 us, ss_cold, -59.5 dBm | at most 16 us (ss_cold) |
 | supply power at maximum gain | power | 0.92 mW | | at most 1.2 mW (tt) |
 | power-down current, supply and VREF | pd | | 0.60 uA, ff_hot | at most 2 uA (ff_hot) |
@@ -63,19 +63,20 @@ simulator stop outside the sign-off's levels) are listed in `signoff/pending`.
 | bias, VCM and coupled nodes within 2% | startup | 1.52 us | 1.52 us, every corner | at most 2 us |
 | input noise at 2 MHz, estimated from .noise | noise | 20.0 nV/rtHz | 23.5 nV/rtHz, ss_hot | 15 nV/rtHz (stretch) |
 | model gain against the transistors, worst code | model | 0.11 dB | 0.13 dB, ss_hot | at most 0.5 dB |
-| logic bench around the model: failed checks of 3562 | logic | 0 | | 0 |
+| logic bench around the model: failed checks of 4960 | logic | 0 | | 0 |
 | reset test: unknown outputs | reset | 0 | | 0 |
-| OpenROAD flow: violations; worst setup and hold slack, 5% derate | flow | 0; 4.706 ns; 0.118 ns | slow and fast Liberty | 0; at least 0 ns |
+| OpenROAD flow: violations; worst setup and hold slack, 5% derate | flow | 0; 4.711 ns; 0.125 ns | slow and fast Liberty | 0; at least 0 ns |
 
 The mismatch rows at tt (10 samples of gain, 6 of THD and 6 of the agc run at -97 dBm) are met,
-with locked levels from -1.70 to +0.35 dB and a worst THD of -48.7 dBc; the lowest sample is 0.3 dB
-from the row, because the locked levels now lean low (below). The search logic's
+with locked levels from -1.92 to +0.37 dB and a worst THD of -48.5 dBc. The lowest sample is only
+0.08 dB from the row: its detector reads the output about 1 dB high under mismatch (holds of 69
+and 88 mV at code 31), and the locked levels lean low (below). The ladder's new devices changed
+the order of the mismatch draws, so these six samples are not those of earlier runs. The search logic's
 scenario bench, strong-then-weak relock among them, has no failed check. gieva_coarse alone passes
 DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
-whole `.ci/run` took 839 s on 8 cores and 85.2 CPU-minutes, longest single run 129 s (thd, a tt
-mismatch sample), and ended SIGNOFF PASS for both configurations with exit 0
-([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits, logic and
-decks is
+whole `.ci/run` took 735 s on 8 cores and 71.7 CPU-minutes, longest single run 113 s (the
+search bench), and ended SIGNOFF PASS for both configurations with exit 0
+([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits and logic is
 in [doc/sweep.rst](doc/sweep.rst) (commit 78b9fd9): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
 locked within ±2 dB (-1.67 to +1.24 dB) and 12.0 us, and 1 at ff_hot, -38.8 dBm stopped on a
 simulator error that is still open. The locked levels sit about 0.4 dB lower than on earlier trees, because
