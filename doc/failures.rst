@@ -380,6 +380,14 @@ A thd mismatch sample stopped on 'timestep too small' (thd, CI of 28fdfe5)
    from every node to ground (rshunt, as the agc deck has it) it completes all 40 codes in 96 s,
    and the nominal and six tt samples read -49.16 and -49.43 to -48.50 dBc.
 
+The ladder's wire loads cost an agc run (CI of 4593367)
+   With 10 fF on each of the ladder's five taps (80 um of route to the comparator bank) and 5 fF
+   on its switch drive, the sign-off's agc run at ss_hot, -79.5 dBm, locked at code 25 and read
+   95.4 mV in every window, then stopped on 'timestep too small' at 15.7 us with no node named.
+   Runs at ss_hot and ss_cold near the gap levels gave the same codes and levels within 0.01 dB
+   with the loads. They were taken out again, as the raised wire loads of H10 were, and stand in
+   ``wireload_values`` until the cause of ``agc_timestep`` is found.
+
 Strong-then-weak relock 13.07 us against the bench's 12 us (search)
    From R = 0 and k = 0 the search climbed k by 7 five times, then R twice, and overloaded once.
    Below -14 dB the RF gain now rises first: R, R and k + 7 four times, 11.65 us.

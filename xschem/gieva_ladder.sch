@@ -95,40 +95,3 @@ C {lab_pin.sym} 420 -330 0 0 {name=l45 lab=WIDEB}
 C {lab_pin.sym} 380 -300 0 0 {name=l46 lab=WIDE}
 C {lab_pin.sym} 420 -270 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 420 -300 0 0 {name=l48 lab=VSS}
-T {wire loads, estimated as in gieva_comp at 0.1 fF/um of route and 0.4 fF/um of strip} 800 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -800 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {TH1: 80 um route
-to the bank,
-about 8 fF} 812 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 -830 0 0 {name=l49 lab=TH1}
-C {lab_pin.sym} 800 -770 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -800 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-T {TH2: 80 um route
-to the bank,
-about 8 fF} 912 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -830 0 0 {name=l51 lab=TH2}
-C {lab_pin.sym} 900 -770 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -800 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-T {TH3: 80 um route to the bank,
-switch strips,
-about 9 fF} 1012 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 -830 0 0 {name=l53 lab=TH3}
-C {lab_pin.sym} 1000 -770 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 -800 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-T {TH4: 80 um route to the bank,
-switch strips,
-about 9 fF} 1112 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 -830 0 0 {name=l55 lab=TH4}
-C {lab_pin.sym} 1100 -770 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 -800 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-T {TH5: 80 um route
-to the bank,
-about 8 fF} 1212 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -830 0 0 {name=l57 lab=TH5}
-C {lab_pin.sym} 1200 -770 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 -800 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-T {WIDEB: 40 um route,
-two switch gates,
-about 5 fF} 1312 -825 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 -830 0 0 {name=l59 lab=WIDEB}
-C {lab_pin.sym} 1300 -770 0 0 {name=l60 lab=VSS}
