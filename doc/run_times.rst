@@ -129,6 +129,11 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - clean clone of commit 1572c09 (thd with rshunt), exit 0, SIGNOFF PASS gieva (26 of 26
        items, lock passed) and gieva_coarse; longest run 113 s of wall time (search, tt), thd
        runs 93 to 98 s, read from the run folders' file times
+   * - the same
+     - 730 s
+     - 4201 s (70.0 min)
+     - clean clone of commit 4593367 (wire loads on the ladder's taps), exit 1, SIGNOFF FAIL gieva:
+       the agc run at ss_hot, -79.5 dBm, stopped on 'timestep too small'; the loads were taken out
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min
