@@ -134,6 +134,14 @@ below were read from ``time -p`` around the named command on this project's 8-co
      - 4201 s (70.0 min)
      - clean clone of commit 4593367 (wire loads on the ladder's taps), exit 1, SIGNOFF FAIL gieva:
        the agc run at ss_hot, -79.5 dBm, stopped on 'timestep too small'; the loads were taken out
+   * - the same
+     - 951 s
+     - 5961 s (99.4 min)
+     - clean clone of commit 049d7d1 (the circuits of 1572c09 again), exit 0, SIGNOFF PASS gieva
+       (26 of 26 items, lock passed) and gieva_coarse, the same figures as 1572c09; longest run
+       141 s of wall time (thd, tt mismatch samples 5 and 6). The same circuits took 71.7
+       CPU-minutes in the run of 1572c09, so on this machine two runs of one tree can differ by
+       28 CPU-minutes, and the budget of 100 holds with almost no margin
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min

@@ -75,7 +75,9 @@ the order of the mismatch draws, so these six samples are not those of earlier r
 scenario bench, strong-then-weak relock among them, has no failed check. gieva_coarse alone passes
 DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
 whole `.ci/run` took 735 s on 8 cores and 71.7 CPU-minutes, longest single run 113 s (the
-search bench), and ended SIGNOFF PASS for both configurations with exit 0
+search bench); a second clean clone of the same circuits (commit 049d7d1) took 951 s and 99.4
+CPU-minutes, longest run 141 s (thd, a tt mismatch sample), with the same figures, so the
+100-minute budget holds with almost no margin. Both ended SIGNOFF PASS for both configurations with exit 0
 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits and logic is
 in [doc/sweep.rst](doc/sweep.rst) (commit 78b9fd9): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
 locked within ±2 dB (-1.67 to +1.24 dB) and 12.0 us, and 1 at ff_hot, -38.8 dBm stopped on a
