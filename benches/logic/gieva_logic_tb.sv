@@ -170,7 +170,7 @@ module gieva_logic_tb;
   int   forced_rf     = -1;
   int   in_band_reads = 0;
   bit   low_dithers   = 1'b0;
-  int   windows_here  = 0;
+  int   windows_here  = 0;   // windows decided since the last move or enable
   int   code;
 
   always @* code = code_of(s, t);
@@ -203,7 +203,6 @@ module gieva_logic_tb;
   int   decisions = 0, code_changes = 0, outside_reads = 0, locked_outside = 0;
   int   lock_rises = 0, lock_falls = 0;
   int   last_read = HOLD;
-  int   age = 0;           // windows decided since the last move or enable
   real  enabled_at = 0.0;
   int   reached [0:CASES-1];
   event decided;
@@ -319,8 +318,9 @@ module gieva_logic_tb;
     // the hold taps widen on a window in the band after the first two since a move
     want_wide = wide_before;
     if (want_code != here || want_rf != rf) want_wide = 1'b0;
-    else if (read == HOLD && age >= 2) want_wide = 1'b1;
-    check(wide === want_wide, $sformatf("WIDE after window %0d at S %b T %0d reading %s", age + 1,
+    else if (read == HOLD && windows_here >= 2) want_wide = 1'b1;
+    check(wide === want_wide, $sformatf("WIDE after window %0d at S %b T %0d reading %s",
+                                        windows_here + 1,
                                         s_before, t_before, level_name(read)),
           $sformatf("WIDE %b", want_wide), $sformatf("WIDE %b", wide));
 
@@ -337,10 +337,8 @@ module gieva_logic_tb;
       last_move_up  = r > rf || (r == rf && code > here);
       last_one_down = read == HIGH && code == here - 1 && r == rf;
       windows_here  = 0;
-      age           = 0;
     end else begin
       windows_here = windows_here + 1;
-      age          = age + 1;
     end
     last_quiet   = quiet;
     armed        = next_armed;
@@ -399,7 +397,7 @@ module gieva_logic_tb;
         fresh_window  = 1'b0;
         last_one_down = 1'b0;
         last_quiet    = 1'b0;
-        age           = 0;
+        windows_here  = 0;
         start_window();
       end
       edges = edges + 1;
