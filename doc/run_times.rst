@@ -142,6 +142,12 @@ below were read from ``time -p`` around the named command on this project's 8-co
        141 s of wall time (thd, tt mismatch samples 5 and 6). The same circuits took 71.7
        CPU-minutes in the run of 1572c09, so on this machine two runs of one tree can differ by
        28 CPU-minutes, and the budget of 100 holds with almost no margin
+   * - the same
+     - 895 s
+     - 5339 s (89.0 min)
+     - clean clone of commit 82d0f3b (the logic bench's window count merged, the same checks),
+       exit 0, SIGNOFF PASS gieva (26 of 26 items, 3 of 3 faults, lock passed) and gieva_coarse,
+       the same figures as 1572c09; longest run 125 s of wall time (search, tt)
    * - ``make sweep JOBS=8``
      - 23 min
      - 178 min

@@ -76,8 +76,9 @@ scenario bench, strong-then-weak relock among them, has no failed check. gieva_c
 DRC, LVS and its 20 MHz bandwidth row (`signoff run signoff/gieva_coarse.toml`, SIGNOFF PASS). The
 whole `.ci/run` took 735 s on 8 cores and 71.7 CPU-minutes, longest single run 113 s (the
 search bench); a second clean clone of the same circuits (commit 049d7d1) took 951 s and 99.4
-CPU-minutes, longest run 141 s (thd, a tt mismatch sample), with the same figures, so the
-100-minute budget holds with almost no margin. Both ended SIGNOFF PASS for both configurations with exit 0
+CPU-minutes, longest run 141 s (thd, a tt mismatch sample), and the last, of commit 82d0f3b,
+895 s and 89.0 CPU-minutes, both with the same figures, so the 100-minute budget holds with a
+margin of 0.6 to 28 minutes from run to run. All three ended SIGNOFF PASS for both configurations with exit 0
 ([doc/run_times.rst](doc/run_times.rst)). The input-level sweep on the same circuits and logic is
 in [doc/sweep.rst](doc/sweep.rst) (commit 78b9fd9): 159 of 160 runs at the four corners and at ff, -40 C, 1.32 V
 locked within ±2 dB (-1.67 to +1.24 dB) and 12.0 us, and 1 at ff_hot, -38.8 dBm stopped on a
